@@ -1,0 +1,1 @@
+# hop cell library

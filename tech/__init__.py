@@ -1,0 +1,1 @@
+# Row template, layers and rules
