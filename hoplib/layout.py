@@ -69,6 +69,26 @@ def pcell_library():
     return db.Library.library_by_name("SG13_dev")
 
 
+def pcell_extents(kind, width, length, bottom):
+    """{layer: (lowest y, highest y)} of an SG13_dev PCell finger whose Activ starts at bottom."""
+    pcell_library()
+    drawn = db.Layout()
+    drawn.dbu = DBU
+    drawn.technology_name = "sg13g2"
+    top = drawn.create_cell("probe")
+    variant = drawn.create_cell(kind, "SG13_dev", {"w": f"{width}u", "l": f"{length}u", "ng": "1"})
+    top.insert(db.CellInstArray(variant.cell_index(), db.Trans(0, um(bottom))))
+    found = {}
+    for name, key in (("GatPoly", L.GATPOLY), ("NWell", L.NWELL), ("pSD", L.PSD), ("Activ", L.ACTIV)):
+        index = drawn.find_layer(*key)
+        if index is None:
+            continue
+        extent = db.Region(top.begin_shapes_rec(index)).bbox()
+        if not extent.empty():
+            found[name] = (extent.bottom * DBU, extent.top * DBU)
+    return found
+
+
 class Generator:
     def __init__(self, sheet, schematic):
         self.stick, self.schematic = sheet, schematic
@@ -201,13 +221,12 @@ class Generator:
         elif layer in (L.CONT, L.VIA1):
             self.cuts.append(("Cont" if layer == L.CONT else "Via1", shape))
 
-    def draw_devices(self):
-        library = pcell_library()
-        for name, placed in self.placed.items():
-            device, band = placed.device, placed.band
-            low, high = T.BANDS[band]
-            align = placed.gates[0][2].align or BAND_ALIGN[band]
-            finger = round(device.w / device.ng, 3)
+    def place_devices(self):
+        """Set each device's Activ span in its band from its finger width and alignment."""
+        for placed in self.placed.values():
+            low, high = T.BANDS[placed.band]
+            align = placed.gates[0][2].align or BAND_ALIGN[placed.band]
+            finger = round(placed.device.w / placed.device.ng, 3)
             if align == "top":
                 bottom = high - finger
             elif align == "bottom":
@@ -215,6 +234,12 @@ class Generator:
             else:
                 bottom = snap((low + high - finger) / 2)
             placed.bottom, placed.top = round(bottom, 3), round(bottom + finger, 3)
+
+    def draw_devices(self):
+        library = pcell_library()
+        self.place_devices()
+        for name, placed in self.placed.items():
+            device, band, bottom = placed.device, placed.band, placed.bottom
             first = placed.gates[0][1]
             origin = self.xs[first] - PCELL_EDGE - device.l / 2
             parameters = {"w": f"{device.w}u", "l": f"{device.l}u", "ng": str(device.ng)}

@@ -1,0 +1,63 @@
+# hop cell library
+
+PYTHON := .venv/bin/python
+HDL := .venv-hdl/bin/python
+SIGNOFF := signoff
+export PYTHONPATH := $(CURDIR)
+export PDK_ROOT ?= /opt/pdk
+
+CELLS := hop_tap hop_lscls_1 hop_lscmls_1
+KIND_hop_tap := tap
+
+SPICE := $(CELLS:%=build/views/spice/%.spice)
+GDS := $(CELLS:%=build/gds/%.gds)
+LEF := $(CELLS:%=build/views/lef/%.lef) build/views/lef/hop_site.lef
+GENERATOR := $(wildcard hoplib/*.py tech/*.py)
+
+.PHONY: all views test unit signoff clean
+.DELETE_ON_ERROR:
+
+all: $(SPICE) $(GDS) $(LEF)
+
+# Schematics
+build/views/spice/%.spice: cells/%/schematic.py hoplib/shifter.py hoplib/netlist.py
+	@mkdir -p $(@D)
+	$(HDL) cells/$*/schematic.py $@
+
+# Layouts
+build/gds/%.gds: cells/%/stick.txt build/views/spice/%.spice $(GENERATOR)
+	@mkdir -p $(@D)
+	$(PYTHON) -m hoplib.layout cells/$*/stick.txt build/views/spice/$*.spice $@
+
+# Abstracts
+build/views/lef/%.lef: build/gds/%.gds build/views/spice/%.spice hoplib/lef.py
+	@mkdir -p $(@D)
+	$(PYTHON) -m hoplib.lef --cell $* --kind $(or $(KIND_$*),core) --gds $< --spice build/views/spice/$*.spice --out $@
+
+build/views/lef/hop_site.lef: hoplib/lef.py tech/template.py
+	@mkdir -p $(@D)
+	$(PYTHON) -m hoplib.lef --site $@
+
+# Copy the built views over the committed ones
+views: all
+	mkdir -p views/spice views/lef
+	cp build/views/spice/*.spice views/spice/
+	cp build/views/lef/*.lef views/lef/
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	$(SIGNOFF) run signoff/hop.toml
+
+# Each stage prints its own time
+test:
+	@start=$$(date +%s); $(MAKE) --no-print-directory -j$$(nproc) all; \
+	echo "stage build: $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); $(MAKE) --no-print-directory unit; \
+	echo "stage unit tests: $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); status=0; $(SIGNOFF) run signoff/hop.toml || status=$$?; \
+	echo "stage signoff: $$(( $$(date +%s) - start )) s"; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,8 @@
+# Test setup
+
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+CASES = ROOT / "tests" / "cases"

@@ -1,0 +1,62 @@
+# Stick reader and generator
+
+import re
+
+import pytest
+
+from conftest import CASES
+from hoplib import layout
+from hoplib.errors import StickError
+
+
+def build(name, tmp_path, schematic="inv.spice"):
+    return layout.generate(CASES / name, CASES / schematic, tmp_path / "cell.gds")
+
+
+def place(error):
+    match = re.match(r"(.+):(\d+):(\d+): ", str(error))
+    assert match, f"no file, line and column in '{error}'"
+    return match.group(1).rsplit("/", 1)[-1], int(match.group(2)), int(match.group(3))
+
+
+def test_good_stick_builds(tmp_path):
+    drawn = build("inv.txt", tmp_path)
+    assert drawn.cell("hop_testinv") is not None
+    assert (tmp_path / "cell.gds").stat().st_size > 0
+
+
+@pytest.mark.parametrize("case, where, words", [
+    ("garbled.txt", (5, 1), "unknown keyword 'wire'"),
+    ("ragged.txt", (3, 15), "has 3 columns"),
+    ("stranger.txt", (5, 11), "device mx is not in the schematic"),
+    ("missing.txt", (1, 1), "device mn is not drawn"),
+    ("offband.txt", (4, 11), "belongs in band n, not pl"),
+    ("wrongnet.txt", (5, 6), "contact VDD is neither drain"),
+    ("narrow.txt", (1, 1), "the cell has 1 sites"),
+])
+def test_bad_stick_is_refused_with_its_place(tmp_path, case, where, words):
+    with pytest.raises(StickError) as caught:
+        build(case, tmp_path)
+    name, line, column = place(caught.value)
+    assert (name, line, column) == (case, *where)
+    assert words in str(caught.value)
+
+
+def test_missing_stick_file_fails(tmp_path):
+    with pytest.raises(StickError, match="stick file is missing"):
+        build("no_such_stick.txt", tmp_path)
+
+
+def test_missing_schematic_fails(tmp_path):
+    with pytest.raises(StickError, match="schematic netlist is missing"):
+        build("inv.txt", tmp_path, schematic="no_such.spice")
+
+
+def test_spacing_just_under_the_rule_is_refused(tmp_path):
+    with pytest.raises(StickError, match="closer than 0.18 um"):
+        build("wires_0.17.txt", tmp_path, schematic="wires.spice")
+
+
+def test_spacing_at_the_rule_is_taken(tmp_path):
+    drawn = build("wires_0.18.txt", tmp_path, schematic="wires.spice")
+    assert drawn.cell("hop_testwires") is not None
