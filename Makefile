@@ -52,10 +52,10 @@ signoff: all
 
 # Each stage prints its own time
 test:
-	@start=$$(date +%s); $(MAKE) --no-print-directory -j$$(nproc) all; \
-	echo "stage build: $$(( $$(date +%s) - start )) s"
-	@start=$$(date +%s); $(MAKE) --no-print-directory unit; \
-	echo "stage unit tests: $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); status=0; $(MAKE) --no-print-directory -j$$(nproc) all || status=$$?; \
+	echo "stage build: $$(( $$(date +%s) - start )) s"; exit $$status
+	@start=$$(date +%s); status=0; $(MAKE) --no-print-directory unit || status=$$?; \
+	echo "stage unit tests: $$(( $$(date +%s) - start )) s"; exit $$status
 	@start=$$(date +%s); status=0; $(SIGNOFF) run signoff/hop.toml || status=$$?; \
 	echo "stage signoff: $$(( $$(date +%s) - start )) s"; exit $$status
 

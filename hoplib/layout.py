@@ -20,6 +20,10 @@ CONTACT_TO_GATE = R["Cnt.a"] / 2 + R["Cnt.f"]
 HALF_ACTIVE = R["Cnt.a"] / 2 + R["Cnt.c"]
 LEFT_CONTACT = HALF_ACTIVE + R["Act.b"] / 2
 PCELL_EDGE = 0.34
+# A finger narrower than a contact is drawn by the PCell as a dogbone: its diffusion is widened to
+# DOGBONE at each contact, and the gate stands this much further from the contact.
+DOGBONE = R["Cnt.a"] + 2 * R["Cnt.c"]
+DOGBONE_SHIFT = 0.03
 LEVELS = {"g0": 0.45, "gl": 1.44, "gh": 3.24, "vss": 0.0, "vdd": T.HEIGHT, "vddl": T.VDDL_STRAP_Y,
           "pl": 0.72, "n": 2.34, "ph": 4.14}
 GAPS = {"g0": (None, "pl"), "gl": ("pl", "n"), "gh": ("n", "ph")}
@@ -67,6 +71,10 @@ def pcell_library():
         sys.path[:0] = [str(root), str(root / "pycell4klayout-api/source/python")]
         import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
     return db.Library.library_by_name("SG13_dev")
+
+
+def dogbone(device):
+    return device.w / device.ng < DOGBONE - 1e-9
 
 
 def pcell_extents(kind, width, length, bottom):
@@ -169,29 +177,33 @@ class Generator:
             for band in stick.BAND_ROWS:
                 entry = sheet.rows[band][index]
                 if isinstance(entry, stick.Gate):
-                    found[entry.token.text] = (self.placed[entry.device].device.l, entry.token)
-            values = {length for length, _ in found.values()}
+                    device = self.placed[entry.device].device
+                    found[entry.token.text] = ((device.l, dogbone(device)), entry.token)
+            values = {value for value, _ in found.values()}
             if len(values) > 1:
                 token = next(iter(found.values()))[1]
-                self.fail(token, f"gate column {index} holds lengths {sorted(values)}; devices in one column must have one length")
+                shown = ", ".join(f"{length} um" + (" (dogbone)" if bone else "") for length, bone in sorted(values))
+                self.fail(token, f"gate column {index} holds {shown}; the devices of one column need one length, and all or none under {DOGBONE} um wide")
             lengths[index] = values.pop() if values else None
         x = LEFT_CONTACT
         for index in range(sheet.columns):
             if index % 2 == 0:
                 xs.append(snap(x))
                 continue
-            length = lengths[index]
-            if length is None:
+            if lengths[index] is None:
                 xs.append(snap(x + HALF_ACTIVE + R["Act.b"] / 2))
                 x += 2 * HALF_ACTIVE + R["Act.b"]
             else:
-                xs.append(snap(x + CONTACT_TO_GATE + length / 2))
-                x += 2 * CONTACT_TO_GATE + length
+                length, bone = lengths[index]
+                reach = CONTACT_TO_GATE + DOGBONE_SHIFT * bone
+                xs.append(snap(x + reach + length / 2))
+                x += 2 * reach + length
         right = xs[-1] + LEFT_CONTACT
         if right > self.width + 1e-9:
             raise StickError(sheet.path, 1, 1, f"the columns need {right:.3f} um, {(right / T.SITE_WIDTH):.2f} sites; the cell has {sheet.sites} sites ({self.width} um)")
         shift = snap((self.width - right) / 2)
-        self.xs, self.lengths = [snap(x + shift) for x in xs], lengths
+        self.xs = [snap(x + shift) for x in xs]
+        self.lengths = {index: value[0] if value else None for index, value in lengths.items()}
 
     def x_of(self, text, token):
         if text.isdigit():
@@ -226,7 +238,7 @@ class Generator:
         for placed in self.placed.values():
             low, high = T.BANDS[placed.band]
             align = placed.gates[0][2].align or BAND_ALIGN[placed.band]
-            finger = round(placed.device.w / placed.device.ng, 3)
+            finger = max(round(placed.device.w / placed.device.ng, 3), DOGBONE) if dogbone(placed.device) else round(placed.device.w / placed.device.ng, 3)
             if align == "top":
                 bottom = high - finger
             elif align == "bottom":
@@ -241,7 +253,7 @@ class Generator:
         for name, placed in self.placed.items():
             device, band, bottom = placed.device, placed.band, placed.bottom
             first = placed.gates[0][1]
-            origin = self.xs[first] - PCELL_EDGE - device.l / 2
+            origin = self.xs[first] - PCELL_EDGE - DOGBONE_SHIFT * dogbone(device) - device.l / 2
             parameters = {"w": f"{device.w}u", "l": f"{device.l}u", "ng": str(device.ng)}
             variant = self.layout.create_cell(device.kind, "SG13_dev", parameters)
             if variant is None:
@@ -273,9 +285,16 @@ class Generator:
                 extent = column.bbox()
                 strip = db.Box(extent.left, extent.bottom - um(R["M1.c1"]), extent.right, extent.top + um(R["M1.c1"]))
                 self.add("Metal1", strip, row[index].text.rstrip("*!"), row[index])
-        for shape in list(self.shapes):
-            if shape.layer == "Metal1":
-                shape.box = shape.box & self.inner()
+        # A contact strip of another net may not come within M1.b of a rail
+        for shape in self.shapes:
+            if shape.layer != "Metal1" or (shape.box & self.inner()) == shape.box:
+                continue
+            rail = "VSS" if shape.box.bottom < self.inner().bottom else "VDD"
+            if shape.net != rail:
+                placed = next(p for p in self.placed.values() if p.bottom - 1e-9 <= shape.box.center().y * DBU <= p.top + 1e-9
+                              and any(abs(self.xs[i + s] - shape.box.center().x * DBU) < 0.01 for _, i, _ in p.gates for s in (-1, 1)))
+                self.fail(shape.token, f"the contacts of {placed.device.name} come within {R['M1.b']} um of the {rail} rail; "
+                                       f"a finger of {placed.device.w / placed.device.ng:.2f} um is too wide for band {placed.band} here")
 
     def fix_junctions(self):
         """Two devices of unequal width that share a contact: one column of contacts over their common height,
@@ -648,7 +667,9 @@ class Generator:
                     for _, piece in placed:
                         key = {"Metal1": "Metal1", "Metal2": "Metal2", "GatPoly": "GatPoly", "Via1": L.VIA1, "Via2": L.VIA2, "Cont": L.CONT}[piece.layer]
                         self.top.shapes(self.layout.layer(*LAYER_OF.get(key, key))).insert(piece.box)
-                self.layout.write("build/runs/lead/failed.gds")
+                failed = Path(os.environ["HOP_ROUTE_TRACE"])
+                if failed.suffix == ".gds":
+                    self.layout.write(str(failed))
             raise StickError(self.stick.path, 1, 1, f"the router failed: {error}")
         for layer, shape, net in added:
             key = {"Metal1": "Metal1", "Metal2": "Metal2", "GatPoly": "GatPoly", "Via1": L.VIA1, "Via2": L.VIA2, "Cont": L.CONT}[layer]

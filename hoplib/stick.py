@@ -141,7 +141,7 @@ def read(path):
                     raise StickError(path, token.line, token.column, f"'{token.text}' is not a device name")
                 cells.append(Gate(device, align, token))
             else:
-                if not NAME.match(token.text):
+                if not NAME.match(token.text.rstrip("*!")):
                     raise StickError(path, token.line, token.column, f"'{token.text}' is not a net name")
                 cells.append(token)
         parsed[name] = cells

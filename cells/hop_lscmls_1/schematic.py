@@ -1,0 +1,43 @@
+# hop_lscmls_1 schematic
+
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from hoplib.netlist import write_spice  # noqa: E402
+from hoplib.shifter import shifter  # noqa: E402
+
+NAME = "hop_lscmls_1"
+
+# Device sizes from study/size_shifters.py, as (w, l, ng) in um with w the total over all fingers
+SIZES = {
+    "mil_p": (2.13, 0.13, 3),
+    "mil_n": (0.15, 0.13, 1),
+    "mtg_n": (0.15, 0.13, 1),
+    "mtg_p": (1.22, 0.13, 2),
+    "mn1": (0.62, 0.13, 1),
+    "mn2": (1.34, 0.13, 2),
+    "mp1": (0.55, 0.13, 1),
+    "mp3": (0.15, 0.13, 1),
+    "mp2": (0.15, 0.13, 1),
+    "mp4": (0.15, 0.13, 1),
+    "mor_p": (0.15, 0.13, 1),
+    "mor_n": (0.15, 0.13, 1),
+    "mou_p2": (1.20, 0.13, 2),
+    "mou_p1": (0.38, 0.13, 1),
+    "mod_n1": (0.15, 0.13, 1),
+    "mod_n2": (0.15, 0.13, 1),
+    "mod_n3": (0.15, 0.13, 1),
+}
+
+
+def schematic():
+    return shifter(NAME, "cmls", SIZES)
+
+
+if __name__ == "__main__":
+    target = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "views" / "spice" / f"{NAME}.spice"
+    path = write_spice(schematic(), target, f"cells/{NAME}/schematic.py")
+    print(f"wrote {path}")

@@ -1,0 +1,84 @@
+Design review
+=============
+
+The plan was reviewed by reviewers who had no part in it and got only the requirements and the plan. The table lists each finding of *Design review of the architecture*, the fix, and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With VDD pmos Activ up to y = 4.935 um, the PCell's poly end cap reached 5.115 um and its NWell and pSD 5.245 um. Mirrored rows then shorted gates across the VDD rail, and a lone cell had well and implant notches.
+     - high
+     - VDD pmos Activ from 3.55 to 4.73 um, so that the PCell's poly, NWell and pSD stay inside the cell.
+     - ``tests/test_template.py`` (``test_widest_pcells_stay_inside``), and the drc and abutment checks of signoff on every cell.
+   * - R2
+     - With a one-finger VDDL inverter in each stage, the best stage delay found was 713 ps typical and 1282 ps slow, against bounds of 400 and 800 ps.
+     - high
+     - The delay rows bound the shifter's own delay from A to X inside the chain, the clock inverter is the two-finger ``hop_clkinvl_2``, and the bounds were set again at the new VDDL floor (350, 700 and 1200 ps).
+     - The rows ``cmls_delay_typ``, ``cmls_delay_slow`` and ``cmls_delay_cold`` of the chain bench, which comes with the later issue "Figure 10 study: CLS against CMLS over VDDL, with balanced edges". Until then the rows stand on the pending list.
+   * - R3
+     - The block bench had no netlist to simulate, the one routed slot could not take a block that uses only some cells, and two mirrored rows with one tap left an NWell untied.
+     - high
+     - The clock-crossing block is a cell with ``row = false``, simulated on signoff's extracted netlist. A test block with every row cell keeps the routed slot, and ``hop_array`` has a tap in each row.
+     - ``lvs:hop_array`` and the routed block come with the later issues "Remaining release 1 cells and the abutment array" and "Routed test block with every release 1 cell", and the block bench with release 3. They stand on the pending list until then.
+   * - R4
+     - A balanced CMLS reads a negative skew at some corners, and a figure with only a maximum passes by being negative.
+     - medium
+     - The skew figure is the magnitude, the signed value is printed beside it, and the duty-cycle budget adds magnitudes.
+     - The chain bench prints the skew as a magnitude and signed. It comes with the later Figure 10 study issue and is pending until then.
+   * - R5
+     - At the bottom of the VDDL range, cold slow silicon is slower than hot (temperature inversion). VDD = 1.32 V was never simulated, and the mismatch rows ran on the typical corner only.
+     - high
+     - A cold corner (ss, -40 C, VDD 1.08 V, VDDL 0.65 V) in the lock and in Liberty, the VDDL floor raised from 0.54 to 0.65 V, swing rows at VDD 1.32 V on the typical corner, and mismatch rows at typ and cold.
+     - The cold corner is in the locked specification. The sizing in ``results/sizing.md`` runs typ at VDD 1.32 V, and slow and cold at VDDL 0.65 V, on the schematic (``study/size_shifters.py``). The same points on extracted netlists come with the chain bench later.
+   * - R6
+     - A plain shifter balanced at one VDDL point drifted by 123 to 338 ps of skew at the next, and the block's duty cycle at 500 MHz fell to 43.9 %.
+     - high
+     - CLS and CMLS share an input stage with matched VDDL paths and an output stage that sets each edge of X from one internal node's pull-down through the same VDD gate. Sizing is done at all gated points at once.
+     - The shared input and output stages in ``hoplib/shifter.py``, sized at all gated points at once by ``study/size_shifters.py``. ``results/sizing.md`` records the skew found. Balancing the edges is the later Figure 10 study issue.
+   * - R7
+     - The bypass limit was measured on X, which the output stage restores to full VDDL while the pass node falls to 67 %.
+     - medium
+     - The pass node is labelled and the limit is taken there, at 90 % of VDDL within 5 ns, against a hand estimate for the same criterion. Bypass mode is specified from 25 C up.
+     - The bypass bench, which comes with the BELS in release 2. Pending until then.
+   * - R8
+     - An enable that powers up high behind a stopped clock can never fall, so the glitch-free mux can lock up or pass both clocks.
+     - medium
+     - An active-low RN clears both enable pairs and is tied to an always-on power-on reset in the block. The datasheet states when S may leave a clock.
+     - The clock mux bench, which comes in release 2. Pending until then.
+   * - R9
+     - The planned stages took about 184 minutes on 2 cores, and eight ngspice runs with default threading took 39.4 s against 4.2 s with one thread each.
+     - high
+     - The budget is counted in core-minutes against 120, every deck sets one thread, one transient per input slew carries a copy of the cell for each load, and setup and hold searches start from the neighbouring grid point.
+     - Every deck and signoff's ``[spice] init`` in ``signoff/hop.toml`` set ``num_threads=1``. ``make test`` prints each stage's time, and ``results/runtime.md`` records them.
+   * - R10
+     - Sweeping the block's rate upward in 5 % steps took 34 to 48 simulations a point, about 2 core-hours in all.
+     - high on 2 cores
+     - Bisection between 100 MHz and 2 GHz on the 5 % grid, about six simulations of five cycles each.
+     - The block bench, which comes in release 3. Pending until then.
+   * - R11
+     - The release 2 area goals were below what the cells need, for example 15 sites for a mux of four latches when the kit's single latch takes 17.
+     - high
+     - The latch and the clock gate may take 28 sites each, and the mux 40.
+     - The area goals of the locked specification, judged by the goals check of signoff.
+   * - R12
+     - A minimum pull-up pmos carries twice the current on typical silicon at 1.2 V as on slow silicon at 1.08 V, so a shifter sized on the slow corner failed to switch at typ.
+     - high
+     - Sizing is done at all gated points at once, typ at VDD 1.32 V is gated, and the slow corner is no longer taken as the worst.
+     - Sizing at all gated points at once, typ at VDD 1.32 V included (``results/sizing.md``). The swing rows at every corner come with the chain bench later.
+   * - R13
+     - The layout-only CMLS fault was a patch to the stick diagram, which the generator refuses, so the build crashed and a crash counts as no catch.
+     - medium
+     - The fault is a build step that deletes the two series pmos from the built GDS and bridges source to drain on Metal1.
+     - ``tests/faults/cmls_no_series_pmos.py``, which the faults check of signoff expects to fail ``lvs:hop_lscmls_1``.
+   * - R14
+     - ``hop_tap`` has no devices, so joining its VDDL tap to the VDD rail changes no net that its own LVS compares.
+     - medium
+     - The fault is caught by ``lvs:hop_array``, where the VDDL pmos bodies move to VDD, and is added with the array.
+     - Comes with the later abutment array issue. Pending until then.

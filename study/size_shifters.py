@@ -1,0 +1,729 @@
+# Shifter sizing search
+
+import argparse
+import csv
+import math
+import multiprocessing
+import os
+import random
+import subprocess
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+RUNS = ROOT / "build" / "runs" / "sizing"
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+MODELS = KIT / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
+OSDI = KIT / "libs.tech" / "ngspice" / "osdi"
+
+PERIOD = 10e-9
+CYCLES = 4
+STOP = CYCLES * PERIOD + 1e-9
+SETTLE = PERIOD
+INPUT_EDGE = 50e-12
+SAMPLE_GUARD = 100e-12
+SWING_LIMIT = 90.0
+VECTORS = ("time", "v(a)", "v(x)", "i(vvdd)", "i(vvddl)")
+
+CORNERS = {"typ": ("tt", 25), "slow": ("ss", 125), "cold": ("ss", -40)}
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Point:
+    corner: str
+    vdd: float
+    vddl: float
+    gated: bool = True
+
+    @property
+    def name(self):
+        return f"{self.corner}_{self.vdd:.2f}_{self.vddl:.2f}"
+
+
+# Slow and cold run VDDL 1.2 V as VDDL = VDD = 1.08 V, because VDDL never exceeds VDD
+GATED = (
+    Point("typ", 1.20, 0.65),
+    Point("typ", 1.32, 0.65),
+    Point("slow", 1.08, 0.65),
+    Point("cold", 1.08, 0.65),
+    Point("typ", 1.20, 1.20),
+    Point("typ", 1.32, 1.20),
+    Point("slow", 1.08, 1.08),
+    Point("cold", 1.08, 1.08),
+)
+
+PRINTED = tuple(
+    Point(corner, vdd, vddl, gated=False)
+    for corner, vdd in (("typ", 1.20), ("slow", 1.08), ("cold", 1.08))
+    for vddl in (0.70, 0.80, 1.00)
+)
+
+DELAY_TARGETS_PS = {"typ": 350.0, "slow": 700.0, "cold": 1200.0}
+
+
+# Waveform reading and measurement
+
+def read_waveforms(path, vectors=VECTORS):
+    """Read an ngspice wrdata file (one scale column, vector names in the header)."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path}: no simulation output")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise SimulationError(f"{path}: empty simulation output")
+
+    header = lines[0].split()
+    if [name.lower() for name in header] != list(vectors):
+        raise SimulationError(f"{path}: header {header} does not match {list(vectors)}")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(vectors):
+            raise SimulationError(f"{path}:{number}: expected {len(vectors)} columns, got {len(fields)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise SimulationError(f"{path}:{number}: {error}") from None
+    data = np.array(rows)
+    if len(data) < 10:
+        raise SimulationError(f"{path}: only {len(data)} time points")
+    if not np.all(np.isfinite(data)):
+        raise SimulationError(f"{path}: non-finite values")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise SimulationError(f"{path}: time is not increasing")
+    return {name: data[:, index] for index, name in enumerate(vectors)}
+
+
+def crossings(time, values, level, rising):
+    """Return the times at which values cross level in one direction, linearly interpolated."""
+    above = values >= level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = values[index], values[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def measure(waves, vdd, vddl, settle=SETTLE):
+    """Measure swing, edge delays and energy per cycle of one bench run."""
+    time = waves["time"]
+    a, x = waves["v(a)"], waves["v(x)"]
+    if time[-1] < settle + PERIOD:
+        raise SimulationError(f"simulation ends at {time[-1]:.3g} s, before one measured cycle")
+
+    # Find input edges after the first cycle
+    edges = sorted(
+        [(t, True) for t in crossings(time, a, vddl / 2, True)]
+        + [(t, False) for t in crossings(time, a, vddl / 2, False)]
+    )
+    edges = [(t, rising) for t, rising in edges if t >= settle]
+    if not any(rising for _, rising in edges) or not any(not rising for _, rising in edges):
+        raise SimulationError("input A has no rising or no falling edge in the measured cycles")
+
+    # Delay from each input edge to the first output crossing before the next edge
+    delays = {True: [], False: []}
+    for index, (start, rising) in enumerate(edges):
+        end = edges[index + 1][0] if index + 1 < len(edges) else time[-1]
+        out = crossings(time, x, vdd / 2, rising)
+        out = out[(out > start) & (out <= end)]
+        delays[rising].append(out[0] - start if len(out) else math.inf)
+
+    # Sample the settled output just before each input edge and at the end
+    highs, lows = [], []
+    for start, rising in edges:
+        (lows if rising else highs).append(np.interp(start - SAMPLE_GUARD, time, x))
+    (highs if edges[-1][1] else lows).append(x[-1])
+    high_pct = 100.0 * min(highs) / vdd
+    low_pct = 100.0 * (1.0 - max(lows) / vdd)
+
+    # Integrate supply charge over whole cycles
+    cycles = int(round((time[-1] - settle) / PERIOD - 0.5))
+    window = (time >= settle) & (time <= settle + cycles * PERIOD)
+    charge_vdd = -np.trapezoid(waves["i(vvdd)"][window], time[window])
+    charge_vddl = -np.trapezoid(waves["i(vvddl)"][window], time[window])
+
+    rise = max(delays[True])
+    fall = max(delays[False])
+    result = {
+        "swing_pct": min(high_pct, low_pct),
+        "high_pct": high_pct,
+        "low_pct": low_pct,
+        "rise_ps": rise * 1e12,
+        "fall_ps": fall * 1e12,
+        "skew_ps": (rise - fall) * 1e12,
+        "energy_vdd_fj": charge_vdd * vdd / cycles * 1e15,
+        "energy_vddl_fj": charge_vddl * vddl / cycles * 1e15,
+    }
+    return {key: float(value) for key, value in result.items()}
+
+
+def full_swing(result):
+    return bool(result["swing_pct"] >= SWING_LIMIT and math.isfinite(result["rise_ps"]) and math.isfinite(result["fall_ps"]))
+
+
+# Testbench
+
+def inverter(name, nmos_w, pmos_w, fingers):
+    return "\n".join([
+        f".subckt {name} a y vdd vss",
+        f"Xmn y a vss vss sg13_lv_nmos w={nmos_w}u l=0.13u ng={fingers} m=1",
+        f"Xmp y a vdd vdd sg13_lv_pmos w={pmos_w}u l=0.13u ng={fingers} m=1",
+        ".ends",
+    ])
+
+
+def bench_deck(dut_text, dut_name, point, output):
+    """Return a deck: A driven through two VDDL inverters, X loaded by a VDDL clock inverter and 2 fF."""
+    process, temperature = CORNERS[point.corner]
+    high = PERIOD / 2 - INPUT_EDGE
+    return "\n".join([
+        f"* {dut_name} sizing bench at {point.name}",
+        f".lib {MODELS} mos_{process}",
+        f".temp {temperature}",
+        dut_text.strip(),
+        inverter("tb_inv_1", 0.50, 0.82, 1),
+        # stand-in for hop_clkinvl_2, also the last driver stage
+        inverter("tb_clkinvl_2", 1.00, 1.64, 2),
+        f"VVDD vdd 0 {point.vdd}",
+        f"VVDDL vddl 0 {point.vddl}",
+        f"VTB vddlt 0 {point.vddl}",
+        f"VIN in 0 PULSE(0 {point.vddl} 1n {INPUT_EDGE} {INPUT_EDGE} {high} {PERIOD})",
+        "Xdrive1 in an vddlt 0 tb_inv_1",
+        "Xdrive2 an a vddlt 0 tb_clkinvl_2",
+        f"Xdut a x vdd vddl 0 {dut_name}",
+        "Xload x y vddlt 0 tb_clkinvl_2",
+        "Cx x 0 2f",
+        ".control",
+        "set num_threads=1",
+        "set wr_vecnames",
+        "set wr_singlescale",
+        "option numdgt=9",
+        f"tran 10p {STOP} 0 20p",
+        f"wrdata {output} v(a) v(x) i(vvdd) i(vvddl)",
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def spiceinit():
+    lines = [f"osdi {OSDI / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
+    return "\n".join(["set num_threads=1", *lines, ""])
+
+
+def simulate(dut_text, dut_name, point, folder):
+    """Run one bench in folder and return its measurements."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit())
+    output = folder / "waves.txt"
+    if output.exists():
+        output.unlink()
+    (folder / "bench.cir").write_text(bench_deck(dut_text, dut_name, point, output.name))
+    done = subprocess.run(["ngspice", "-b", "bench.cir"], cwd=folder, capture_output=True, text=True)
+    (folder / "bench.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise SimulationError(f"{folder}: ngspice exited with {done.returncode}")
+    return measure(read_waveforms(output), point.vdd, point.vddl)
+
+
+# Search space
+
+# A VDDL pmos contact strip must keep M1.b from the VSS rail, which holds its finger to 0.74 um
+BAND_LIMIT = {"n": 1.18, "ph": 1.18, "pl": 0.74}
+FINGER_BUDGET = {"hop_lscls_1": 9, "hop_lscmls_1": 10}
+COLUMN = 0.38
+MIN_WIDTH = 0.15
+MIN_LENGTH = 0.13
+SETTLE_LIMIT_PS = 2500.0
+DELAY_GOAL = 0.8
+DELAY_BIN = 0.005
+
+# Widest total width and longest length tried for each device
+RANGES = {
+    "mil_p": (2.46, 0.13),
+    "mil_n": (2.36, 0.13),
+    "mtg_n": (1.18, 0.13),
+    "mtg_p": (1.64, 0.13),
+    "mn1": (2.36, 0.13),
+    "mn2": (2.36, 0.13),
+    "mp1": (1.18, 0.80),
+    "mp2": (1.18, 0.80),
+    "mp3": (2.36, 0.13),
+    "mp4": (2.36, 0.13),
+    "mor_p": (1.18, 0.13),
+    "mor_n": (1.18, 0.13),
+    "mou_p2": (2.36, 0.13),
+    "mou_p1": (2.36, 0.13),
+    "mod_n1": (1.18, 0.13),
+    "mod_n2": (2.36, 0.13),
+    "mod_n3": (2.36, 0.13),
+}
+
+# The CMLS's series pmos take over the contention, so its cross-coupled pair stays short
+LENGTH_LIMIT = {"hop_lscls_1": 0.80, "hop_lscmls_1": 0.40}
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    kind: str
+
+    def devices(self):
+        from hoplib.shifter import devices
+        return devices(self.kind)
+
+    def bands(self):
+        from hoplib.shifter import band
+        return {device: band(device, self.kind) for device in self.devices()}
+
+    def netlist(self, sizes):
+        from hoplib.netlist import spice_text
+        from hoplib.shifter import shifter
+        return spice_text(shifter(self.name, self.kind, sizes), f"study/size_shifters.py for {self.name}")
+
+
+CELLS = (Cell("hop_lscls_1", "cls"), Cell("hop_lscmls_1", "cmls"))
+
+
+def snap(value, step=0.01):
+    return round(round(value / step) * step, 3)
+
+
+def decode(vector, bands, cell):
+    """Turn {device: (log width, length)} into {device: (w_total, l, ng)} on the 10 nm grid."""
+    sizes = {}
+    for device, (log_width, length) in vector.items():
+        limit = BAND_LIMIT[bands[device]]
+        width = math.exp(log_width)
+        fingers = max(1, math.ceil(width / limit - 1e-9))
+        finger = min(limit, max(MIN_WIDTH, snap(width / fingers)))
+        length = min(LENGTH_LIMIT[cell.name], max(MIN_LENGTH, snap(length)))
+        sizes[device] = (snap(finger * fingers), length, fingers)
+    return sizes
+
+
+def finger_totals(sizes, bands):
+    totals = {"pl": 0, "n": 0, "ph": 0}
+    for device, (_, _, fingers) in sizes.items():
+        totals[bands[device]] += fingers
+    return totals
+
+
+def band_spans(sizes, bands):
+    spans = {"pl": 0.0, "n": 0.0, "ph": 0.0}
+    for device, (_, length, fingers) in sizes.items():
+        spans[bands[device]] += fingers * (length + COLUMN)
+    return spans
+
+
+def fits(sizes, bands, cell):
+    budget = FINGER_BUDGET[cell.name]
+    if finger_totals(sizes, bands)["n"] > budget:
+        return False
+    return max(band_spans(sizes, bands).values()) <= budget * (MIN_LENGTH + COLUMN) + 1e-9
+
+
+def gate_area(sizes):
+    return sum(width * length for width, length, _ in sizes.values())
+
+
+def random_vector(rng, cell):
+    vector = {}
+    for device in cell.devices():
+        widest, longest = RANGES[device]
+        longest = min(longest, LENGTH_LIMIT[cell.name])
+        vector[device] = (rng.uniform(math.log(MIN_WIDTH), math.log(widest)), rng.uniform(MIN_LENGTH, longest))
+    return vector
+
+
+def start_vector(cell):
+    """Return the first candidate: strong core nmos, weak core pmos, 0.5 um elsewhere."""
+    vector = {}
+    for device in cell.devices():
+        widest, longest = RANGES[device]
+        longest = min(longest, LENGTH_LIMIT[cell.name])
+        if device in ("mn1", "mn2"):
+            vector[device] = (math.log(1.18), MIN_LENGTH)
+        elif device in ("mp1", "mp2"):
+            vector[device] = (math.log(MIN_WIDTH), longest)
+        else:
+            vector[device] = (math.log(0.5), MIN_LENGTH)
+    return vector
+
+
+def mutate(vector, rng, sigma, cell):
+    child = dict(vector)
+    devices = list(child)
+    for device in rng.sample(devices, rng.randint(1, 4)):
+        widest, longest = RANGES[device]
+        longest = min(longest, LENGTH_LIMIT[cell.name])
+        log_width, length = child[device]
+        log_width = min(math.log(widest), max(math.log(MIN_WIDTH), log_width + rng.gauss(0, sigma)))
+        if longest > MIN_LENGTH:
+            length = min(longest, max(MIN_LENGTH, length + rng.gauss(0, sigma * 0.3)))
+        child[device] = (log_width, length)
+    return child
+
+
+# Scoring
+
+def worst_delay(result):
+    return max(result["rise_ps"], result["fall_ps"])
+
+
+def shortfall(results):
+    """Sum how far a candidate misses full swing and the settle limit over the gated points."""
+    total = 0.0
+    for result in results.values():
+        if result is None:
+            total += 10.0
+            continue
+        total += max(0.0, SWING_LIMIT - result["swing_pct"]) / 10.0
+        delay = worst_delay(result)
+        total += 10.0 if not math.isfinite(delay) else max(0.0, delay - SETTLE_LIMIT_PS) / SETTLE_LIMIT_PS
+    return total
+
+
+def delay_ratio(results):
+    """Return the worst CMLS delay at VDDL 0.65 V over its target, across the three corners."""
+    ratios = []
+    for point, result in results.items():
+        if point.vddl == 0.65 and point.vdd != 1.32:
+            ratios.append(worst_delay(result) / DELAY_TARGETS_PS[point.corner])
+    return max(ratios)
+
+
+def score(cell, sizes, results):
+    """Return a sortable score: full swing first, then the CMLS delay goal, then gate area.
+
+    The delay ratio is binned to DELAY_BIN, so that gate area decides between sizings of the same delay.
+    """
+    missed = shortfall(results)
+    if missed > 0:
+        return (2, missed, 0.0)
+    if cell.kind == "cmls":
+        ratio = delay_ratio(results)
+        if ratio > DELAY_GOAL:
+            return (1, math.ceil(ratio / DELAY_BIN) * DELAY_BIN, gate_area(sizes))
+    return (0, 0.0, gate_area(sizes))
+
+
+# Process pool
+
+def _worker_folder():
+    identity = multiprocessing.current_process()._identity
+    return RUNS / f"worker{identity[0] if identity else 0}"
+
+
+def _run(task):
+    dut_text, dut_name, point = task
+    try:
+        return simulate(dut_text, dut_name, point, _worker_folder())
+    except SimulationError as error:
+        return str(error)
+
+
+class Evaluator:
+    def __init__(self, pool):
+        self.pool = pool
+        self.simulations = 0
+        self.failures = []
+
+    def run(self, cell, batch, points):
+        """Simulate a batch of sizings at the given points; return one {point: result} per sizing."""
+        texts = [cell.netlist(sizes) for sizes in batch]
+        tasks = [(text, cell.name, point) for text in texts for point in points]
+        outputs = self.pool.map(_run, tasks, chunksize=1)
+        self.simulations += len(tasks)
+        results = []
+        for index in range(len(batch)):
+            chunk = outputs[index * len(points):(index + 1) * len(points)]
+            entry = {}
+            for point, output in zip(points, chunk):
+                if isinstance(output, str):
+                    self.failures.append(f"{cell.name} {point.name}: {output}")
+                    entry[point] = None
+                else:
+                    entry[point] = output
+            results.append(entry)
+        return results
+
+
+# Search
+
+def search(cell, evaluator, rng, samples, generations, children):
+    bands = cell.bands()
+
+    def draw(make):
+        for _ in range(1000):
+            vector = make()
+            sizes = decode(vector, bands, cell)
+            if fits(sizes, bands, cell):
+                return vector, sizes
+        raise RuntimeError(f"{cell.name}: no sizing inside the finger budget after 1000 draws")
+
+    # Sample the space at random
+    batch = [(start_vector(cell), decode(start_vector(cell), bands, cell))]
+    batch += [draw(lambda: random_vector(rng, cell)) for _ in range(samples - 1)]
+    results = evaluator.run(cell, [sizes for _, sizes in batch], GATED)
+    scored = [(score(cell, sizes, result), vector, sizes, result) for (vector, sizes), result in zip(batch, results)]
+    best = min(scored, key=lambda item: item[0])
+    feasible = sum(1 for item in scored if item[0][0] < 2)
+    summary = {"random_passed": feasible}
+    print(f"{cell.name}: {samples} random sizings, {feasible} at full swing, best score {score_text(best[0])}", flush=True)
+
+    # Refine the best with a (1 + children) evolution strategy
+    sigma = 0.3
+    for generation in range(generations):
+        batch = [draw(lambda: mutate(best[1], rng, sigma, cell)) for _ in range(children)]
+        results = evaluator.run(cell, [sizes for _, sizes in batch], GATED)
+        improved = False
+        for (vector, sizes), result in zip(batch, results):
+            candidate = (score(cell, sizes, result), vector, sizes, result)
+            if candidate[0] < best[0]:
+                best = candidate
+                improved = True
+        sigma = min(0.6, sigma * 1.25) if improved else max(0.05, sigma * 0.9)
+        print(f"{cell.name}: generation {generation + 1}/{generations}, best score {score_text(best[0])}, step {sigma:.3f}", flush=True)
+
+    summary["score"] = best[0]
+    return best[2], summary
+
+
+# Report
+
+COMMAND = ".venv-hdl/bin/python study/size_shifters.py"
+BAND_NAMES = {"pl": "VDDL pmos", "n": "nmos", "ph": "VDD pmos"}
+FIELDS = ("swing_pct", "high_pct", "low_pct", "rise_ps", "fall_ps", "skew_ps", "energy_vdd_fj", "energy_vddl_fj")
+
+
+def commit():
+    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    return done.stdout.strip() if done.returncode == 0 else "none (the repository had no commit)"
+
+
+def number(value, digits=0):
+    if value is None or not math.isfinite(value):
+        return "no switch"
+    return f"{value:.{digits}f}"
+
+
+def write_csv(path, finals):
+    with open(path, "w", newline="") as stream:
+        stream.write(f"# generated by study/size_shifters.py, do not edit\n# command: {COMMAND}\n")
+        writer = csv.writer(stream)
+        writer.writerow(["cell", "point", "corner", "vdd", "vddl", "gated", *FIELDS, "full_swing"])
+        for cell, (_, results) in finals.items():
+            for point, result in results.items():
+                values = [""] * len(FIELDS) if result is None else [f"{result[field]:.2f}" for field in FIELDS]
+                passed = result is not None and full_swing(result)
+                writer.writerow([cell.name, point.name, point.corner, point.vdd, point.vddl, int(point.gated), *values, int(passed)])
+
+
+def write_markdown(path, finals, facts):
+    lines = [
+        "# Shifter sizing",
+        "",
+        f"This file is generated by `study/size_shifters.py`, do not edit. It was made with `{COMMAND}` from the repository root, at commit {facts['commit']}.",
+        "",
+        "Both shifters were sized on the schematic netlist written by `hoplib/shifter.py`. "
+        "In the testbench, A is driven by two VDDL inverters from an ideal 100 MHz pulse (50 ps edges), "
+        "and X is loaded by a stand-in for `hop_clkinvl_2` (a VDDL inverter, nmos 2 x 0.50/0.13, pmos 2 x 0.82/0.13) and 2 fF. "
+        f"Each run lasts {CYCLES} cycles, and the first cycle is not measured. "
+        "The swing is the worse of the high and the low level of X, taken just before each input edge, in % of VDD. "
+        "Delays run from A at VDDL/2 to X at VDD/2, and each is the worst over the measured edges. "
+        "The skew is the rising minus the falling delay. Energy per cycle is drawn from the cell's own VDD and VDDL pins. "
+        "The transient runs with a 20 ps maximum step, and `tests/test_sizing.py` holds the bench's delays and energy "
+        "to a hand calculation on a switch-and-capacitor cell within 3 %.",
+        "",
+        "The search scored every candidate at the eight gated points at once. "
+        "At slow and cold, the VDDL 1.2 V point runs with VDDL = VDD = 1.08 V, because VDDL is never above VDD. "
+        f"A candidate passed when X reached {SWING_LIMIT:.0f} % swing at every point and each edge of X crossed VDD/2 within "
+        f"{SETTLE_LIMIT_PS / 1000:.1f} ns, half of the half period, to leave room for layout parasitics and mismatch. "
+        f"Among passing candidates, the CMLS was then driven to {DELAY_GOAL:.1f} times its delay targets at VDDL 0.65 V "
+        "(350 ps typ, 700 ps slow and 1200 ps cold, on the worse edge), and both cells were then driven to the least gate area. "
+        f"Delay ratios are rounded up to steps of {DELAY_BIN:.3f}, so that area decides between sizings in the same step. "
+        "The CLS was scored on full swing and area alone. "
+        f"Finger widths and lengths are on a 10 nm grid, the nmos fingers are held to {FINGER_BUDGET['hop_lscls_1']} (CLS) "
+        f"and {FINGER_BUDGET['hop_lscmls_1']} (CMLS), and each band's estimated span to the same number of minimum columns.",
+        "",
+        "| Item | Value |",
+        "|---|---|",
+        f"| Seed | {facts['seed']} |",
+        f"| Candidates per cell | {facts['samples']} random, then {facts['generations']} generations of {facts['children']} |",
+        f"| Simulations in the search | {facts['search_simulations']} |",
+        f"| Simulations of the final table | {facts['final_simulations']} |",
+        f"| Failed simulations | {facts['failed']} |",
+        f"| Workers | {facts['workers']} |",
+        *[f"| {cell.name} | {summary['random_passed']} random candidates passed, final score {score_text(summary['score'])} |" for cell, summary in facts["summaries"].items()],
+        f"| Wall time | {facts['minutes']:.1f} minutes |",
+        "",
+        "## Sizes",
+        "",
+        "Widths are the total over all fingers, as the kit's device takes them.",
+        "",
+    ]
+
+    for cell, (sizes, _) in finals.items():
+        bands = cell.bands()
+        lines += [f"### {cell.name}", "", "| Device | Band | w (um) | l (um) | ng |", "|---|---|---|---|---|"]
+        for device, (width, length, fingers) in sizes.items():
+            lines.append(f"| {device} | {BAND_NAMES[bands[device]]} | {width:.2f} | {length:.2f} | {fingers} |")
+        lines.append("")
+
+    lines += ["## Fingers per band", "", "| Cell | VDDL pmos | nmos | VDD pmos | Widest band span (um) | Gate area (um2) |", "|---|---|---|---|---|---|"]
+    for cell, (sizes, _) in finals.items():
+        bands = cell.bands()
+        totals = finger_totals(sizes, bands)
+        span = max(band_spans(sizes, bands).values())
+        lines.append(f"| {cell.name} | {totals['pl']} | {totals['n']} | {totals['ph']} | {span:.2f} | {gate_area(sizes):.2f} |")
+    lines += ["", "The span counts 0.38 um plus the gate length for each finger, without the cell edges.", ""]
+
+    lines += ["## Results", ""]
+    for cell, (_, results) in finals.items():
+        lines += [
+            f"### {cell.name}",
+            "",
+            "| Corner | VDD (V) | VDDL (V) | Gated | Swing (%) | Rise (ps) | Fall (ps) | Skew (ps) | E from VDD (fJ) | E from VDDL (fJ) |",
+            "|---|---|---|---|---|---|---|---|---|---|",
+        ]
+        for point, result in results.items():
+            gated = "yes" if point.gated else "no"
+            if result is None:
+                lines.append(f"| {point.corner} | {point.vdd:.2f} | {point.vddl:.2f} | {gated} | failed | | | | | |")
+                continue
+            lines.append(
+                f"| {point.corner} | {point.vdd:.2f} | {point.vddl:.2f} | {gated} | {result['swing_pct']:.1f} "
+                f"| {number(result['rise_ps'])} | {number(result['fall_ps'])} | {number(result['skew_ps'])} "
+                f"| {result['energy_vdd_fj']:.1f} | {result['energy_vddl_fj']:.1f} |"
+            )
+        lines.append("")
+
+    lines += ["## CMLS against CLS", "", "| Corner | VDDL (V) | Mean delay CLS (ps) | Mean delay CMLS (ps) | Delay ratio | Energy ratio |", "|---|---|---|---|---|---|"]
+    (cls, (_, cls_results)), (cmls, (_, cmls_results)) = finals.items()
+    for point in cls_results:
+        if point.vddl not in (0.65, 0.70) or point.vdd == 1.32:
+            continue
+        old, new = cls_results[point], cmls_results[point]
+        if old is None or new is None:
+            continue
+        old_delay = (old["rise_ps"] + old["fall_ps"]) / 2
+        new_delay = (new["rise_ps"] + new["fall_ps"]) / 2
+        old_energy = old["energy_vdd_fj"] + old["energy_vddl_fj"]
+        new_energy = new["energy_vdd_fj"] + new["energy_vddl_fj"]
+        lines.append(f"| {point.corner} | {point.vddl:.2f} | {number(old_delay)} | {number(new_delay)} | {new_delay / old_delay:.2f} | {new_energy / old_energy:.2f} |")
+    lines.append("")
+
+    lines += ["## Outcome", ""]
+    for cell, (_, results) in finals.items():
+        gated = {point: result for point, result in results.items() if point.gated}
+        misses = [point.name for point, result in gated.items() if result is None or not full_swing(result)]
+        slow = [point.name for point, result in gated.items() if result is not None and worst_delay(result) > SETTLE_LIMIT_PS]
+        if misses:
+            lines.append(f"{cell.name} misses full swing at {', '.join(misses)}.")
+        else:
+            lines.append(f"{cell.name} reaches full swing at every gated point.")
+        if slow:
+            lines.append(f"Its output crosses VDD/2 later than {SETTLE_LIMIT_PS / 1000:.1f} ns at {', '.join(slow)}.")
+        if cell.kind == "cmls":
+            for point, result in gated.items():
+                if result is None or point.vddl != 0.65 or point.vdd == 1.32:
+                    continue
+                target = DELAY_TARGETS_PS[point.corner]
+                mean = (result["rise_ps"] + result["fall_ps"]) / 2
+                verdict = "meets" if max(mean, worst_delay(result)) <= target else "misses"
+                lines.append(
+                    f"At {point.corner} and VDDL 0.65 V it {verdict} its {target:.0f} ps delay target "
+                    f"with {number(mean)} ps mean and {number(worst_delay(result))} ps on the worse edge."
+                )
+            skewed = [
+                f"{point.corner} {point.vddl:.2f} V ({number(result['skew_ps'])} ps)"
+                for point, result in results.items()
+                if result is not None and point.vddl in (0.65, 0.70) and point.vdd != 1.32 and abs(result["skew_ps"]) > 50
+            ]
+            if skewed:
+                lines.append(f"Its skew magnitude is above 50 ps at {', '.join(skewed)}.")
+        lines.append("")
+    if facts["failures"]:
+        lines += ["", "Simulations that failed in the search:", ""]
+        lines += [f"- {failure}" for failure in facts["failures"][:20]]
+    lines.append("")
+    Path(path).write_text("\n".join(lines))
+
+
+def score_text(score):
+    tier, value, area = score
+    if tier == 2:
+        return f"short of the pass rules by {value:.3f}"
+    if tier == 1:
+        return f"CMLS delay at {value:.3f} of its targets, gate area {area:.3f} um2"
+    return f"gate area {area:.3f} um2"
+
+
+def sizes_literal(sizes):
+    rows = [f'    "{device}": ({width:.2f}, {length:.2f}, {fingers}),' for device, (width, length, fingers) in sizes.items()]
+    return "\n".join(["SIZES = {", *rows, "}"])
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Size the CLS and CMLS over the gated points.")
+    parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--samples", type=int, default=120)
+    parser.add_argument("--generations", type=int, default=90)
+    parser.add_argument("--children", type=int, default=6)
+    parser.add_argument("--workers", type=int, default=max(1, min(6, (os.cpu_count() or 3) - 2)))
+    args = parser.parse_args()
+
+    sys.path.insert(0, str(ROOT))
+    RUNS.mkdir(parents=True, exist_ok=True)
+    start = time.time()
+    with multiprocessing.Pool(args.workers) as pool:
+        evaluator = Evaluator(pool)
+        best, summaries = {}, {}
+        for cell in CELLS:
+            rng = random.Random(f"{args.seed}:{cell.name}")
+            best[cell], summaries[cell] = search(cell, evaluator, rng, args.samples, args.generations, args.children)
+        search_simulations = evaluator.simulations
+
+        # Simulate the chosen sizes at every point
+        finals = {}
+        for cell in CELLS:
+            results = evaluator.run(cell, [best[cell]], GATED + PRINTED)[0]
+            finals[cell] = (best[cell], results)
+            print(f"{cell.name}:\n{sizes_literal(best[cell])}", flush=True)
+
+    facts = {
+        "commit": commit(),
+        "seed": args.seed,
+        "samples": args.samples,
+        "generations": args.generations,
+        "children": args.children,
+        "workers": args.workers,
+        "search_simulations": search_simulations,
+        "final_simulations": evaluator.simulations - search_simulations,
+        "failed": len(evaluator.failures),
+        "failures": evaluator.failures,
+        "minutes": (time.time() - start) / 60,
+        "summaries": summaries,
+    }
+    (ROOT / "results").mkdir(exist_ok=True)
+    write_csv(ROOT / "results" / "sizing.csv", finals)
+    write_markdown(ROOT / "results" / "sizing.md", finals, facts)
+    print(f"wrote results/sizing.md and results/sizing.csv after {facts['minutes']:.1f} minutes", flush=True)
+
+
+if __name__ == "__main__":
+    main()

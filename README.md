@@ -1,0 +1,196 @@
+# hop
+
+hop is a standard-cell library for the IHP SG13G2 PDK that carries a clock and its enable across a supply boundary. On one side is a DSP lane whose supply hops between a low VDDL and 1.2 V, on the other the always-on 1.2 V domain. A level shifter takes its input from the VDDL domain and drives the VDD domain. Every cell is built from the kit's sg13_lv_nmos and sg13_lv_pmos devices only.
+
+Every row carries both supplies. VDD, the row's own supply, runs on the Metal1 rails, and VDDL runs on a Metal3 strap over the row. The row is 12 tracks (5.04 um) tall and holds two NWells, one at VDD under the VDD rail and one at VDDL above the VSS rail, with the PWell band for every nmos between them. The row template is described in [doc/template.md](doc/template.md).
+
+| Supply | Net | Layer | Range |
+|---|---|---|---|
+| Row supply | VDD | Metal1 rails | 1.08 to 1.32 V |
+| Lane supply | VDDL | Metal3 strap | 0.65 to 1.2 V, never above VDD |
+| Ground | VSS | Metal1 rails | |
+
+The cells built so far are listed below. Every row cell also has the pins VDD, VSS and VDDL, because every cell carries the rails and the strap.
+
+| Cell | Function | Signal pins (domain) |
+|---|---|---|
+| hop_tap | ties the PWell band to VSS, the VDD NWell to VDD and the VDDL NWell to VDDL | none |
+| hop_lscls_1 | X = A, conventional cross-coupled level shifter (CLS) | A (VDDL), X (VDD) |
+| hop_lscmls_1 | X = A, contention-mitigated level shifter (CMLS) | A (VDDL), X (VDD) |
+
+The CLS and the CMLS share one input stage and one output stage (`hoplib/shifter.py`), so they differ only in their core. The CMLS adds a series pmos between each cross-coupled pmos and its internal node, gated by the same input as the nmos below that node. Fill and tie cells, a VDDL clock inverter (hop_clkinvl_2) and an X8 clock buffer (hop_clkbuf_8) will complete the first release. The second release adds a bypass-enabled shifter, a level-shifting latch, a level-shifting clock gate and a glitch-free clock mux, and the third a clock-crossing block built from them.
+
+## Setup
+
+You need Python 3.11 and the PDK at `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT` defaults to `/opt/pdk`). The following tools must be on your PATH: ngspice, magic, netgen, klayout and `signoff`.
+
+The project uses two virtual environments in the repository root.
+
+| Environment | Packages | Used by |
+|---|---|---|
+| `.venv` | klayout, numpy, psutil and pytest, from `requirements.txt` | layout generator, LEF writer, unit tests |
+| `.venv-hdl` | hdl21 and ihp-hdl21, from `requirements-hdl.txt` | cell schematics, shifter sizing study |
+
+To build them by hand:
+
+```sh
+python3.11 -m venv .venv && .venv/bin/pip install -r requirements.txt
+python3.11 -m venv .venv-hdl && .venv-hdl/bin/pip install -r requirements-hdl.txt
+```
+
+`.ci/run` does all of this for you. It installs the apt packages it calls (make, patch and rsync) where they are missing, checks that the tools are on the PATH, builds both environments, runs `make test` and then prints the pending list.
+
+Hdl21 7.0 and ihp-hdl21 7.0 install from the package registry and are used for every schematic. The jinja2 templates that were planned in case Hdl21 could not be installed are therefore not part of the project.
+
+## Building and testing
+
+You build the library with `make` and test it with `make test`, both from the repository root.
+
+| Command | What it does |
+|---|---|
+| `make` | writes the schematic netlists to `build/views/spice`, the layouts to `build/gds` and the LEF abstracts to `build/views/lef` |
+| `make test` | builds the library, runs the unit tests (pytest) and then `signoff run signoff/hop.toml`, printing the time of each stage |
+| `make unit` | runs the unit tests only |
+| `make signoff` | builds the library and runs `signoff run signoff/hop.toml` |
+| `make views` | builds the library and copies the built SPICE and LEF views over the committed ones in `views/` |
+| `make clean` | removes `build/` |
+
+The views in `views/` are committed, and signoff's rebuilt check compares them with the ones just built. Run `make views` after a change to a schematic, a stick diagram or the generator, and commit the result.
+
+## Sign-off
+
+The project needs the machine's sign-off command, `signoff`, which is not part of this repository. `make test` runs `signoff run signoff/hop.toml`, and the report lands in `build/signoff/hop/report.json`. The last line of the run is the verdict, and only SIGNOFF PASS means that the library is signed off. SIGNOFF OPEN means that every failure stands on the pending list, `signoff/pending`, with its reason. Both exit with 0, and SIGNOFF FAIL or SIGNOFF ERROR fails `make test`. CI prints that list at the end of every run, and no release is cut while it holds a row.
+
+`signoff/hop.toml` lists the cells, paths, benches and faults, and it includes the locked specification `signoff/hop.limits.toml`. The locked file is copied from the shared lock with the command below, run from the repository root, and it is never edited. signoff's lock check compares the copy with the lock on every run.
+
+```sh
+rsync -rl --exclude pending ../shared/lock/ .
+```
+
+## How a cell is made
+
+A cell is made from two files in `cells/NAME/`.
+
+| File | Contents |
+|---|---|
+| `schematic.py` | Hdl21 schematic that writes the cell's SPICE netlist |
+| `stick.txt` | stick diagram that the layout generator draws the cell from |
+
+To add a cell to the build, you add its name to `CELLS` in the Makefile (a tap or fill cell also gets its LEF class in `KIND_NAME`) and list it in `signoff/hop.toml`.
+
+### Schematic
+
+`schematic.py` builds an Hdl21 module from the kit's devices through ihp-hdl21 and writes it with `hoplib/netlist.py`. The netlist holds one subcircuit, a title line that names its generator, and a `*.PININFO` line that gives each port's direction (for example `A:I X:O VDD:B VDDL:B VSS:B`). The LEF writer takes the pin directions from that line. Device sizes are written in the schematic only, as total width, length and number of fingers, so a sizing change touches one file. The shifters take theirs from the sizing study `study/size_shifters.py`, whose result is `results/sizing.md`.
+
+### Stick diagram
+
+A stick diagram is a text grid with one row for each band of the row template and one column for each contact or gate. A `#` starts a comment. The file holds these lines, in any order:
+
+| Line | Meaning |
+|---|---|
+| `cell NAME` | the cell, which must be a subcircuit of the netlist |
+| `sites N` | the cell width in sites |
+| band or gap row | the row's name followed by one entry for each column |
+| wire statement | a wire, via or pin that the stick draws itself |
+
+The band rows hold devices and contacts, and the gap rows hold the poly between bands. Each row may be given once, and at least one band row is needed. Writing the rows top to bottom as they lie in the cell, as below, makes the file read like the layout.
+
+| Row | Holds | Poly level (y, um) |
+|---|---|---|
+| `ph` | VDD pmos band | |
+| `gh` | gap between the nmos and VDD pmos bands | 3.24 |
+| `n` | nmos band | |
+| `gl` | gap between the VDDL pmos and nmos bands | 1.44 |
+| `pl` | VDDL pmos band | |
+| `g0` | gap below the VDDL pmos band | 0.45 |
+
+Columns are numbered from 0. Even columns are contact columns and odd columns are gate columns, so every row has the same odd number of entries and the grid starts and ends on a contact column. A `.` leaves a place empty.
+
+A gate column in a band row holds the name of a schematic device, once for each finger. The fingers of a device lie in consecutive gate columns of one band, and every device in a gate column must have the same length. An nmos belongs in `n`, a pmos whose body is VDDL in `pl`, and every other pmos in `ph`. A finger sits at the top of the `pl` band and at the bottom of the `n` and `ph` bands unless the first finger's name ends in `^` (top), `_` (bottom) or `=` (centre).
+
+A contact column in a band row holds a net name, and the two contacts beside a finger must be its device's drain and source. Supply contacts are joined automatically. A VDD contact in `ph` gets Metal1 up to the VDD rail, and a VDDL contact in `pl` gets Metal1 and a Via1 and Via2 stack up to the Metal3 strap. A `*` after the net name leaves that to the router. An nmos VSS contact is joined by the router, unless it ends in `!`, which drops it straight to the VSS rail on Metal1. The word `tap` places a well or substrate tap instead of a contact: an n+ tap to VDD in `ph`, an n+ tap to VDDL in `pl`, and a p+ tie to VSS in `n`. A tap cannot stand beside a gate.
+
+A gap row holds `.` in its contact columns. A gate column holds `.` or one of these tokens:
+
+| Token | Poly | Poly contact at the gap level |
+|---|---|---|
+| `\|` | joins the gates below and above | no |
+| `o` | joins the gates below and above | yes |
+| `v` | runs from the gate below up to the gap level | yes |
+| `^` | runs from the gate above down to the gap level | yes |
+| `,` | runs from the gate below up to the gap level | no |
+| `'` | runs from the gate above down to the gap level | no |
+
+Gates joined in one column must be on one net. `g0` has a band above it only, so it takes `^` and `'`. A `^` in `g0` on a gate tied to VSS also gets Metal1 down to the VSS rail.
+
+A wire statement fixes a wire, via or pin that you do not want to leave to the router. Lines are straight and drawn at their layer's least width. Each point is written `COLUMN:LEVEL`. A column is a column index (`7`), a Metal2 track (`m3`) or a position in um (`1.20u`). A level is a Metal1 track (`t4`), a named level, or a position in um (`2.10u`). The named levels are `vss` (0.00), `g0` (0.45), `pl` (0.72), `vddl` (0.84), `gl` (1.44), `n` (2.34), `gh` (3.24), `ph` (4.14) and `vdd` (5.04).
+
+| Statement | Draws |
+|---|---|
+| `m1 NET P1 P2` | a Metal1 line |
+| `m2 NET P1 P2` | a Metal2 line |
+| `m3 NET P1 P2` | a Metal3 line |
+| `poly NET P1 P2` | a poly line |
+| `via1 NET P`, `via2 NET P` | a via with its metal pads |
+| `stack NET P` | Via1 and Via2 on one spot |
+| `pin NET` | the pin of a signal port, placed automatically |
+| `pin NET COLUMN:LEVEL` | the pin at that point, which must be the crossing of a Metal1 signal track and a Metal2 track (`m2:t5`) |
+
+Every signal port needs a `pin` statement, and the supply pins are labelled by the generator. An automatic pin is placed where the net's Metal1 covers a crossing of a Metal1 signal track and a Metal2 track, or reaches one with a short stub. Where it cannot, the cell is routed again with the pin as a terminal.
+
+This inverter is a test case of the generator (`tests/cases/inv.txt`, with its netlist `tests/cases/inv.spice`). The `o` joins the two gates and places their poly contact, the router joins the two Y contacts, and both pins are placed automatically.
+
+```
+cell hop_testinv
+sites 4
+
+ph   VDD  mp  Y
+gh   .    o   .
+n    VSS  mn  Y
+
+pin A
+pin Y
+```
+
+The tap cell's stick has no device at all:
+
+```
+cell hop_tap
+sites 3
+
+ph  .    .  tap
+n   .    .  tap
+pl  tap  .  .
+```
+
+### Layout generator
+
+`hoplib/layout.py` draws a cell from its stick diagram and netlist (`make` runs `.venv/bin/python -m hoplib.layout STICK NETLIST GDS`). Device sizes come from the schematic, never from the stick. The generator checks the stick against the schematic, places the columns at the least spacing that their gate lengths allow and centres them in the cell. It places the kit's SG13_dev `nmos` and `pmos` PCells and draws the gaps, supply contacts, taps and the stick's own wires. It then draws the template: the VSS and VDD rails, both NWells, both pSD bands, the Metal3 VDDL strap and the prBoundary.
+
+What the stick leaves open is routed on Metal1 and Metal2 by the project's own negotiated-congestion router (`hoplib/route.py`). It routes on a grid of the stick's columns and the Metal2 tracks, and adds poly contacts to gates where it needs them. Pieces under the least metal area are grown until they meet it, and notches within one net are filled. The generator then checks spacing, notches, least areas, shorts and opens on what it drew.
+
+A stick is refused, with the file, line and column, when it names a device that the schematic lacks, leaves one out, puts one in the wrong band or breaks a rule value that the generator knows:
+
+```
+error: tests/cases/wrongnet.txt:5:6: contact VDD is neither drain (Y) nor source (VSS) of mn
+```
+
+`hoplib/lef.py` writes the LEF abstract from the GDS and the netlist. Labelled metal becomes the pins, and all other metal becomes obstructions. It also writes the site LEF from the row template.
+
+## Folders
+
+| Folder | Contents |
+|---|---|
+| `tech/` | row template, rule values by the kit's rule names, layer numbers |
+| `cells/NAME/` | schematic and stick diagram of one cell |
+| `hoplib/` | stick reader, layout generator, router, LEF writer, netlist reader and writer, shifter schematics |
+| `study/` | shifter sizing search |
+| `views/` | committed SPICE and LEF views, each marked as generated with its generator's name |
+| `signoff/` | `hop.toml`, the locked `hop.limits.toml`, and `pending` |
+| `results/` | study results with the commit that made them |
+| `doc/` | row template document, design review table |
+| `tests/` | unit tests, with `tests/cases/` for inputs written here, `tests/fixtures/` for files taken from elsewhere and `tests/faults/` for planted faults |
+
+## Run time
+
+`make test` prints the time of each of its stages (build, unit tests and signoff) as it finishes, and `.ci/run` adds the time taken to build the environments and the total. The stage times of the last CI run are listed in results/runtime.md.
