@@ -77,6 +77,11 @@ def dogbone(device):
     return device.w / device.ng < DOGBONE - 1e-9
 
 
+def reach(device):
+    """Distance from a finger's gate centre to the centre of its contacts, as the PCell draws it."""
+    return CONTACT_TO_GATE + DOGBONE_SHIFT * dogbone(device) + device.l / 2
+
+
 def pcell_extents(kind, width, length, bottom):
     """{layer: (lowest y, highest y)} of an SG13_dev PCell finger whose Activ starts at bottom."""
     pcell_library()
@@ -171,39 +176,32 @@ class Generator:
     # Place columns
     def column_positions(self):
         sheet, xs = self.stick, []
-        lengths = {}
+        reaches, lengths = {}, {}
         for index in range(1, sheet.columns, 2):
-            found = {}
+            found = []
             for band in stick.BAND_ROWS:
                 entry = sheet.rows[band][index]
                 if isinstance(entry, stick.Gate):
-                    device = self.placed[entry.device].device
-                    found[entry.token.text] = ((device.l, dogbone(device)), entry.token)
-            values = {value for value, _ in found.values()}
-            if len(values) > 1:
-                token = next(iter(found.values()))[1]
-                shown = ", ".join(f"{length} um" + (" (dogbone)" if bone else "") for length, bone in sorted(values))
-                self.fail(token, f"gate column {index} holds {shown}; the devices of one column need one length, and all or none under {DOGBONE} um wide")
-            lengths[index] = values.pop() if values else None
+                    found.append(self.placed[entry.device].device)
+            if found:
+                # The widest reach sets the column; the other fingers have their contacts moved out to it
+                reaches[index] = max(reach(device) for device in found)
+                lengths[index] = max(device.l for device in found)
         x = LEFT_CONTACT
         for index in range(sheet.columns):
             if index % 2 == 0:
                 xs.append(snap(x))
-                continue
-            if lengths[index] is None:
+            elif index not in reaches:
                 xs.append(snap(x + HALF_ACTIVE + R["Act.b"] / 2))
                 x += 2 * HALF_ACTIVE + R["Act.b"]
             else:
-                length, bone = lengths[index]
-                reach = CONTACT_TO_GATE + DOGBONE_SHIFT * bone
-                xs.append(snap(x + reach + length / 2))
-                x += 2 * reach + length
+                xs.append(snap(x + reaches[index]))
+                x += 2 * reaches[index]
         right = xs[-1] + LEFT_CONTACT
         if right > self.width + 1e-9:
             raise StickError(sheet.path, 1, 1, f"the columns need {right:.3f} um, {(right / T.SITE_WIDTH):.2f} sites; the cell has {sheet.sites} sites ({self.width} um)")
         shift = snap((self.width - right) / 2)
-        self.xs = [snap(x + shift) for x in xs]
-        self.lengths = {index: value[0] if value else None for index, value in lengths.items()}
+        self.xs, self.lengths = [snap(x + shift) for x in xs], lengths
 
     def x_of(self, text, token):
         if text.isdigit():
@@ -250,20 +248,26 @@ class Generator:
     def draw_devices(self):
         library = pcell_library()
         self.place_devices()
+        moves = []
         for name, placed in self.placed.items():
-            device, band, bottom = placed.device, placed.band, placed.bottom
-            first = placed.gates[0][1]
-            origin = self.xs[first] - PCELL_EDGE - DOGBONE_SHIFT * dogbone(device) - device.l / 2
-            parameters = {"w": f"{device.w}u", "l": f"{device.l}u", "ng": str(device.ng)}
+            device, bottom = placed.device, placed.bottom
+            finger = round(device.w / device.ng, 3)
+            parameters = {"w": f"{finger}u", "l": f"{device.l}u", "ng": "1"}
             variant = self.layout.create_cell(device.kind, "SG13_dev", parameters)
             if variant is None:
                 raise RuntimeError(f"the PCell {device.kind} of SG13_dev did not build")
-            instance = self.top.insert(db.CellInstArray(variant.cell_index(), db.Trans(um(origin), um(bottom))))
-            instance.flatten(-1)
-            token = placed.gates[0][2].token
             for _, index, entry in placed.gates:
                 x, half = self.xs[index], device.l / 2
+                origin = x - PCELL_EDGE - DOGBONE_SHIFT * dogbone(device) - half
+                instance = self.top.insert(db.CellInstArray(variant.cell_index(), db.Trans(um(origin), um(bottom))))
+                instance.flatten(-1)
                 self.shapes.append(Shape("GatPoly", box(x - half, bottom - R["Gat.c"], x + half, placed.top + R["Gat.c"]), device.gate, entry.token))
+                for side in (-1, 1):
+                    drawn, wanted = x + side * reach(device), self.xs[index + side]
+                    if abs(drawn - wanted) > 1e-6:
+                        moves.append((drawn, wanted, placed))
+        self.move_contacts(moves)
+
         for layer in list(self.layout.layer_indexes()):
             info = self.layout.get_info(layer)
             if (info.layer, info.datatype) in DROPPED:
@@ -295,6 +299,26 @@ class Generator:
                               and any(abs(self.xs[i + s] - shape.box.center().x * DBU) < 0.01 for _, i, _ in p.gates for s in (-1, 1)))
                 self.fail(shape.token, f"the contacts of {placed.device.name} come within {R['M1.b']} um of the {rail} rail; "
                                        f"a finger of {placed.device.w / placed.device.ng:.2f} um is too wide for band {placed.band} here")
+
+    def move_contacts(self, moves):
+        """Carry a finger's contacts out to its column, where a wider or dogbone finger shares the column."""
+        active, cut = self.layout.layer(*L.ACTIV), self.layout.layer(*L.CONT)
+        contacts = db.Region(self.top.shapes(cut))
+        dropped, added, grown = db.Region(), [], db.Region()
+        for drawn, wanted, placed in moves:
+            here = contacts & db.Region(box(drawn - 0.09, placed.bottom, drawn + 0.09, placed.top))
+            for polygon in here.each():
+                middle = polygon.bbox().center().y * DBU
+                added.append(box(wanted - 0.08, middle - 0.08, wanted + 0.08, middle + 0.08))
+            dropped += here
+            span = here.bbox()
+            grown.insert(box(min(drawn, wanted) - HALF_ACTIVE, span.bottom * DBU - R["Cnt.c"], max(drawn, wanted) + HALF_ACTIVE, span.top * DBU + R["Cnt.c"]))
+        kept = contacts - dropped
+        self.top.shapes(cut).clear()
+        self.top.shapes(cut).insert(kept)
+        for shape in added:
+            self.top.shapes(cut).insert(shape)
+        self.top.shapes(active).insert(grown)
 
     def fix_junctions(self):
         """Two devices of unequal width that share a contact: one column of contacts over their common height,
@@ -364,7 +388,10 @@ class Generator:
                 if len(nets) > 1:
                     self.fail(token, f"'{token.text}' joins gates on different nets: {', '.join(sorted(nets))}")
                 net = nets.pop()
-                x, half, y = self.xs[index], self.lengths[index] / 2, LEVELS[gap]
+                lengths = {placed.device.l for placed in joins if placed}
+                if len(lengths) > 1:
+                    self.fail(token, f"'{token.text}' joins gates of lengths {sorted(lengths)}; joined gates need one length")
+                x, half, y = self.xs[index], lengths.pop() / 2, LEVELS[gap]
                 if joins[0]:
                     self.add("GatPoly", box(x - half, joins[0].top, x + half, y), net, token)
                 if joins[1]:
@@ -574,7 +601,8 @@ class Generator:
 
     def bridge_notches(self):
         """Fill a gap or notch that one net leaves under the spacing rule, where no other net is near."""
-        for layer in ("Metal1", "Metal2"):
+        actives = db.Region(self.top.shapes(self.layout.layer(*L.ACTIV)))
+        for layer in ("Metal1", "Metal2", "GatPoly"):
             rule = um(SPACING[layer])
             nets = defaultdict(db.Region)
             for shape in self.shapes:
@@ -582,7 +610,7 @@ class Generator:
                     nets[shape.net].insert(shape.box)
             for net, region in nets.items():
                 others = [shape for shape in self.shapes if shape.layer == layer and shape.net != net]
-                least = um(R["M1.a"] if layer == "Metal1" else R["Mn.a"])
+                least = um({"Metal1": R["M1.a"], "Metal2": R["Mn.a"], "GatPoly": R["Gat.a"]}[layer])
                 merged = region.merged()
                 pairs = list(merged.space_check(rule, False, db.Metrics.Euclidian).each()) + list(merged.width_check(least, False, db.Metrics.Euclidian).each())
                 for pair in pairs:
@@ -590,6 +618,9 @@ class Generator:
                     fill = fill.enlarged(max(0, least - fill.width() + 1) // 2, max(0, least - fill.height() + 1) // 2)
                     fill = route.rect(fill.left * DBU, fill.bottom * DBU, fill.right * DBU, fill.top * DBU)
                     if any(route.distance(other.box, fill) < SPACING[layer] - 1e-9 for other in others):
+                        continue
+                    # A poly fill keeps Gat.d from every diffusion
+                    if layer == "GatPoly" and not (actives & db.Region(fill.enlarged(um(R["Gat.d"]) - 1, um(R["Gat.d"]) - 1))).is_empty():
                         continue
                     owner = next((shape for shape in self.shapes if shape.layer == layer and shape.net == net and shape.box.touches(fill)), None)
                     self.add(layer, fill, net, owner.token if owner else None)
@@ -663,7 +694,7 @@ class Generator:
             added = router.run()
         except RuntimeError as error:
             if os.environ.get("HOP_ROUTE_TRACE"):
-                for net, placed in router.last.items():
+                for net, placed in getattr(router, "last", {}).items():
                     for _, piece in placed:
                         key = {"Metal1": "Metal1", "Metal2": "Metal2", "GatPoly": "GatPoly", "Via1": L.VIA1, "Via2": L.VIA2, "Cont": L.CONT}[piece.layer]
                         self.top.shapes(self.layout.layer(*LAYER_OF.get(key, key))).insert(piece.box)
@@ -774,12 +805,12 @@ class Generator:
 
     def notches(self):
         found = []
-        for layer in ("Metal1", "Metal2"):
+        for layer in ("Metal1", "Metal2", "GatPoly"):
             nets = defaultdict(db.Region)
             for shape in self.shapes:
                 if shape.layer == layer and shape.net and shape.net != EDGE:
                     nets[shape.net].insert(shape.box)
-            least = um(R["M1.a"] if layer == "Metal1" else R["Mn.a"])
+            least = um({"Metal1": R["M1.a"], "Metal2": R["Mn.a"], "GatPoly": R["Gat.a"]}[layer])
             for region in nets.values():
                 merged = region.merged()
                 found += [pair.bbox().center() for pair in merged.space_check(um(SPACING[layer]), False, db.Metrics.Euclidian).each()]

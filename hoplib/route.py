@@ -24,7 +24,7 @@ STRAP_LEVEL = LEVELS.index(T.VDDL_STRAP_Y)
 HALF = {"Metal1": R["M1.a"] / 2, "Metal2": R["Mn.a"] / 2}
 COST = {("Metal1", "h"): 1.0, ("Metal1", "v"): 1.2, ("Metal2", "v"): 1.0, ("Metal2", "h"): 1.1}
 VIA_COST, PAD_COST, STUB_COST, BEND_COST, SMALL_PAD_COST = 0.5, 0.8, 0.3, 0.4, 1.0
-ROUNDS = 40
+ROUNDS = 60
 BIN = 500
 
 
@@ -442,7 +442,9 @@ class Router:
         paths = {}
         contested = set()
         for round in range(ROUNDS):
-            for net in self.nets:
+            # Reroute every net at first, then the contested ones and every fourth round all again
+            chosen = [net for net in self.nets if not paths or round % 4 == 0 or net in {n for n, _ in contested}]
+            for net in chosen:
                 for _, piece in paths.pop(net, []):
                     self.routed.remove(piece)
                 paths[net] = self.route_net(net)
