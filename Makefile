@@ -14,7 +14,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/views/lef/%.lef) build/views/lef/hop_site.lef
 GENERATOR := $(wildcard hoplib/*.py tech/*.py)
 
-.PHONY: all views test unit signoff clean
+.PHONY: all routes views test unit signoff clean
 .DELETE_ON_ERROR:
 
 all: $(SPICE) $(GDS) $(LEF)
@@ -24,10 +24,11 @@ build/views/spice/%.spice: cells/%/schematic.py hoplib/shifter.py hoplib/netlist
 	@mkdir -p $(@D)
 	$(HDL) cells/$*/schematic.py $@
 
-# Layouts
-build/gds/%.gds: cells/%/stick.txt build/views/spice/%.spice $(GENERATOR)
+# Layouts, from the committed routes where they match the inputs
+build/gds/%.gds: cells/%/stick.txt cells/%/routes.txt build/views/spice/%.spice $(GENERATOR)
 	@mkdir -p $(@D)
-	$(PYTHON) -m hoplib.layout cells/$*/stick.txt build/views/spice/$*.spice $@
+	$(PYTHON) -m hoplib.layout cells/$*/stick.txt build/views/spice/$*.spice $@ \
+		--routes cells/$*/routes.txt --write-routes build/routes/$*.txt
 
 # Abstracts
 build/views/lef/%.lef: build/gds/%.gds build/views/spice/%.spice hoplib/lef.py
@@ -37,6 +38,10 @@ build/views/lef/%.lef: build/gds/%.gds build/views/spice/%.spice hoplib/lef.py
 build/views/lef/hop_site.lef: hoplib/lef.py tech/template.py
 	@mkdir -p $(@D)
 	$(PYTHON) -m hoplib.lef --site $@
+
+# Copy the routes just used over the committed ones
+routes: all
+	for cell in $(CELLS); do cp build/routes/$$cell.txt cells/$$cell/routes.txt; done
 
 # Copy the built views over the committed ones
 views: all

@@ -82,3 +82,43 @@ The plan was reviewed by reviewers who had no part in it and got only the requir
      - medium
      - The fault is caught by ``lvs:hop_array``, where the VDDL pmos bodies move to VDD, and is added with the array.
      - Comes with the later abutment array issue. Pending until then.
+
+Layout method
+-------------
+
+Building the cells changed how they are laid out: the stick's columns are compacted to the kit's contacted pitch instead of a 0.48 um grid, every finger is its own PCell, and an in-cell router draws the wiring. That change was reviewed in the same way, by a reviewer who had no part in it and got only the requirements, the plan and the change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix (or reason for none)
+     - Covered by
+   * - L1
+     - Routing the CMLS takes minutes of one core, against 4 core-minutes for the whole build stage, and the larger release 2 cells would take several times as long.
+     - high
+     - The router's result is committed with each cell as a generated file, ``cells/NAME/routes.txt``, with a digest of the stick, the netlist and the generator. The build draws from it where the digest matches and routes again only where it does not. ``make routes`` renews the files.
+     - ``tests/test_routes.py``, and the build stage time printed by ``make test`` (``results/runtime.md``).
+   * - L2
+     - A re-route loop without a count limit could run into a time-out, and a result that differs between runs would break the rebuilt check.
+     - medium
+     - The router stops after 60 rounds and the generator after 6 routing attempts, each with a named error. The committed routes fix the result.
+     - ``tests/test_routes.py`` routes the CLS again in a fresh process with another hash seed and compares it with its committed routes line for line.
+   * - L3
+     - Every series node costs a contacted column, so the shifters come out at 18 and 22 sites against area goals of 12 and 14, and the release 2 goals of 28 sites are at risk.
+     - high
+     - None in this issue. The goals stay on the pending list with the widths reached. Uncontacted columns between series gates are the next change to the generator, before the release 2 cells are drawn.
+     - ``signoff/pending`` (the goals rows of both shifters).
+   * - L4
+     - In-cell Metal2 off the Metal2 tracks, and the via stacks to the VDDL strap, can block a block router's access to the pins.
+     - medium
+     - None yet. Pin access is proved by the routed test block, which comes with the issue "Routed test block with every release 1 cell".
+     - ``signoff/pending`` (``hop:routed:run``).
+   * - L5
+     - A gate length that is an odd number of 5 nm steps puts columns off the grid, and a finger under 0.30 um that is no multiple of 10 nm is drawn by the PCell without contacts.
+     - medium
+     - Every column is snapped to the 5 nm grid, and the generator refuses a finger whose PCell drew no contact. No such length or finger is used yet. The sizing search keeps total widths on 10 nm, not each finger's, so this stays a known weakness.
+     - The generator's own error, and signoff drc.

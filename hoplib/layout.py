@@ -1,7 +1,9 @@
 # Cell layout from a stick diagram
 
 import dataclasses
+import hashlib
 import os
+import re
 import sys
 from collections import defaultdict
 from pathlib import Path
@@ -31,6 +33,8 @@ BAND_ALIGN = {"pl": "top", "n": "bottom", "ph": "bottom"}
 SPACING = {"Metal1": R["M1.b"], "Metal2": R["Mn.b"], "Metal3": R["Mn.b"], "GatPoly": R["Gat.b"]}
 LAYER_OF = {"Metal1": L.METAL1, "Metal2": L.METAL2, "Metal3": L.METAL3, "GatPoly": L.GATPOLY}
 EDGE = "~edge"
+ROUTED = {"Metal1": "Metal1", "Metal2": "Metal2", "GatPoly": "GatPoly", "Via1": L.VIA1, "Via2": L.VIA2, "Cont": L.CONT}
+SOURCES = ["hoplib/layout.py", "hoplib/route.py", "hoplib/stick.py", "hoplib/spice.py", "tech/template.py", "tech/rules.py", "tech/layers.py"]
 DROPPED = {L.TEXT, L.METAL1_PIN, (5, 2), (1, 2)}
 
 
@@ -69,7 +73,16 @@ def pcell_library():
         if not root.is_dir():
             raise RuntimeError(f"the kit's PCell library is missing: {root}")
         sys.path[:0] = [str(root), str(root / "pycell4klayout-api/source/python")]
-        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+        # The kit's loader writes each PCell module to a fixed name in the temporary folder, so two
+        # generators that start together would trip over each other: give this one a folder of its own.
+        import tempfile
+        saved = tempfile.tempdir
+        with tempfile.TemporaryDirectory(prefix="hop-pcells-") as folder:
+            tempfile.tempdir = folder
+            try:
+                import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+            finally:
+                tempfile.tempdir = saved
     return db.Library.library_by_name("SG13_dev")
 
 
@@ -103,9 +116,10 @@ def pcell_extents(kind, width, length, bottom):
 
 
 class Generator:
-    def __init__(self, sheet, schematic):
+    def __init__(self, sheet, schematic, cached=None):
         self.stick, self.schematic = sheet, schematic
-        self.shapes, self.placed, self.cuts = [], {}, []
+        self.cached, self.routes = cached, []
+        self.shapes, self.placed, self.cuts, self.pads = [], {}, [], []
         self.layout = db.Layout()
         self.layout.dbu = DBU
         self.layout.technology_name = "sg13g2"
@@ -273,6 +287,7 @@ class Generator:
             if (info.layer, info.datatype) in DROPPED:
                 self.top.shapes(layer).clear()
 
+
         self.fix_junctions()
 
         # Redraw each contact strip over its contacts alone, to keep it clear of the rails and gaps
@@ -403,6 +418,7 @@ class Generator:
 
     def poly_contact(self, x, y, net, token):
         pad = R["Cnt.a"] / 2 + R["Cnt.d"]
+        self.pads.append((box(x - pad, y - pad, x + pad, y + pad), box(x - 0.08, y - 0.08, x + 0.08, y + 0.08), token))
         self.add("GatPoly", box(x - pad, y - pad, x + pad, y + pad), net, token)
         self.add(L.CONT, box(x - 0.08, y - 0.08, x + 0.08, y + 0.08), net, token)
         self.add("Metal1", box(x - 0.08 - R["M1.c1"], y - 0.08, x + 0.08 + R["M1.c1"], y + 0.08), net, token)
@@ -438,6 +454,10 @@ class Generator:
                 if band == "n":
                     # Keep the tie's pSD clear of the pSD bands over both wells (pSD.b)
                     low, high = T.PWELL[0] + R["pSD.b"] + R["pSD.c1"], T.PWELL[1] - R["pSD.b"] - R["pSD.c1"]
+                elif band == "pl":
+                    low = T.VDDL_NWELL[0] + R["pSD.a"] + R["pSD.d"]
+                else:
+                    high = T.VDD_NWELL[1] - R["pSD.a"] - R["pSD.d"]
                 self.add(L.ACTIV, box(x - HALF_ACTIVE, low, x + HALF_ACTIVE, high), net, token)
                 pitch = R["Cnt.a"] + R["Cnt.b"]
                 count = int((high - low - 2 * R["Cnt.c"] + R["Cnt.b"]) / pitch + 1e-9)
@@ -524,10 +544,12 @@ class Generator:
         add("Metal1", box(0, T.VDD_RAIL[0], width, T.VDD_RAIL[1]), "VDD", None)
         for low, high in (T.VDDL_NWELL, T.VDD_NWELL):
             add(L.NWELL, box(0, low, width, high), None, None)
-        # Leave out the pSD band over a well that holds an n+ tap
+        # Over a well that holds an n+ tie keep only a strip along the row edge, which the next row's
+        # band meets, so that no two pSD bands touch at a corner alone
         for band, (low, high) in (("pl", T.VDDL_PSD), ("ph", T.VDD_PSD)):
-            if band not in self.tapped:
-                add(L.PSD, box(0, low, width, high), None, None)
+            if band in self.tapped:
+                low, high = (low, low + R["pSD.a"]) if band == "pl" else (high - R["pSD.a"], high)
+            add(L.PSD, box(0, low, width, high), None, None)
         half = T.VDDL_STRAP_WIDTH / 2
         add("Metal3", box(0, T.VDDL_STRAP_Y - half, width, T.VDDL_STRAP_Y + half), "VDDL", None)
         add(L.PR_BOUNDARY, box(0, 0, width, T.HEIGHT), None, None)
@@ -576,6 +598,12 @@ class Generator:
                 layer.clear()
                 layer.insert(region)
 
+        if self.cached is not None:
+            for layer, shape, net in self.cached:
+                self.add(ROUTED[layer], shape, net, None)
+            self.routes = list(self.cached)
+            self.bridge_and_fill()
+            return
         for attempt in range(6):
             self.route_once()
             missing = {net for net in self.auto_pins if self.find_crossing(net) is None} - self.pinned
@@ -583,11 +611,7 @@ class Generator:
                 restore()
                 self.pinned |= missing
                 continue
-            for _ in range(3):
-                self.bridge_notches()
-            self.fill_areas()
-            for _ in range(2):
-                self.bridge_notches()
+            self.bridge_and_fill()
             small = self.small_pieces()
             notches = self.notches()
             if os.environ.get("HOP_ROUTE_TRACE"):
@@ -624,6 +648,13 @@ class Generator:
                         continue
                     owner = next((shape for shape in self.shapes if shape.layer == layer and shape.net == net and shape.box.touches(fill)), None)
                     self.add(layer, fill, net, owner.token if owner else None)
+
+    def bridge_and_fill(self):
+        for _ in range(3):
+            self.bridge_notches()
+        self.fill_areas()
+        for _ in range(2):
+            self.bridge_notches()
 
     def small_pieces(self):
         found = []
@@ -696,15 +727,15 @@ class Generator:
             if os.environ.get("HOP_ROUTE_TRACE"):
                 for net, placed in getattr(router, "last", {}).items():
                     for _, piece in placed:
-                        key = {"Metal1": "Metal1", "Metal2": "Metal2", "GatPoly": "GatPoly", "Via1": L.VIA1, "Via2": L.VIA2, "Cont": L.CONT}[piece.layer]
+                        key = ROUTED[piece.layer]
                         self.top.shapes(self.layout.layer(*LAYER_OF.get(key, key))).insert(piece.box)
                 failed = Path(os.environ["HOP_ROUTE_TRACE"])
                 if failed.suffix == ".gds":
                     self.layout.write(str(failed))
             raise StickError(self.stick.path, 1, 1, f"the router failed: {error}")
+        self.routes = list(added)
         for layer, shape, net in added:
-            key = {"Metal1": "Metal1", "Metal2": "Metal2", "GatPoly": "GatPoly", "Via1": L.VIA1, "Via2": L.VIA2, "Cont": L.CONT}[layer]
-            self.add(key, shape, net, None)
+            self.add(ROUTED[layer], shape, net, None)
 
     def find_crossing(self, net, stub=True):
         """A crossing of a Metal1 track and a Metal2 track on the net's Metal1, or one that a short stub can reach."""
@@ -832,6 +863,14 @@ class Generator:
                         raise StickError(self.stick.path, 1, 1, message)
                     self.fail(near.token, message)
 
+    def check_pads(self):
+        """A poly contact drawn from the stick keeps Gat.d and Cnt.e from every diffusion."""
+        actives = db.Region(self.top.shapes(self.layout.layer(*L.ACTIV)))
+        for poly, cut, token in self.pads:
+            for shape, rule, name in ((poly, R["Gat.d"], "Gat.d"), (cut, R["Cnt.e"], "Cnt.e")):
+                if not (actives & db.Region(shape.enlarged(um(rule) - 1, um(rule) - 1))).is_empty():
+                    self.fail(token, f"the poly contact here comes within {rule} um of a diffusion ({name})")
+
     def check_areas(self):
         for layer, rule in (("Metal1", R["M1.d"]), ("Metal2", R["Mn.d"]), ("Metal3", R["Mn.d"])):
             region = db.Region(self.top.shapes(self.layout.layer(*LAYER_OF[layer]))).merged()
@@ -899,6 +938,7 @@ class Generator:
         self.draw_edges()
         self.route()
         self.draw_labels()
+        self.check_pads()
         self.check_spacing()
         self.check_notches()
         self.check_areas()
@@ -906,12 +946,58 @@ class Generator:
         return self.layout
 
 
-def generate(stick_path, schematic_path, gds_path):
+def inputs_digest(stick_path, schematic_path):
+    """A digest of everything a cell's routes follow from: its stick, its netlist and the generator."""
+    root = Path(__file__).resolve().parents[1]
+    digest = hashlib.sha256()
+    for path in [Path(stick_path), Path(schematic_path), *(root / name for name in SOURCES)]:
+        digest.update(path.read_bytes())
+    return digest.hexdigest()
+
+
+def read_routes(path, cell, digest):
+    """The committed routes of a cell, or None where they were made from other inputs."""
+    path = Path(path)
+    if not path.is_file():
+        return None
+    lines = path.read_text().splitlines()
+    found = [line.split()[-1] for line in lines if line.startswith("# inputs ")]
+    if len(found) != 1:
+        raise StickError(path, 1, 1, "the routes file has no '# inputs' line")
+    if found[0] != digest:
+        return None
+    shapes = []
+    for number, line in enumerate(lines, 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        words = line.split()
+        if len(words) != 6 or words[0] not in ROUTED or not all(re.fullmatch(r"-?\d+", word) for word in words[2:]):
+            raise StickError(path, number, 1, f"cannot read the route '{line.strip()}'")
+        shapes.append((words[0], db.Box(*map(int, words[2:])), words[1]))
+    return shapes
+
+
+def write_routes(path, cell, digest, routes):
+    lines = [f"# {cell} routes: generated by hoplib/layout.py (its in-cell router), do not edit",
+             f"# inputs {digest}"]
+    lines += [f"{layer} {net} {shape.left} {shape.bottom} {shape.right} {shape.top}" for layer, shape, net in routes]
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def generate(stick_path, schematic_path, gds_path, routes=None, routes_out=None):
     sheet = stick.read(stick_path)
     schematic = spice.read(schematic_path, sheet.cell)
-    layout = Generator(sheet, schematic).build()
+    digest = inputs_digest(stick_path, schematic_path)
+    cached = read_routes(routes, sheet.cell, digest) if routes else None
+    if routes and cached is None:
+        print(f"{sheet.cell}: the routes in {routes} were made from other inputs, so the cell is routed again")
+    generator = Generator(sheet, schematic, cached)
+    layout = generator.build()
     Path(gds_path).parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(gds_path))
+    if routes_out:
+        write_routes(routes_out, sheet.cell, digest, generator.routes)
     return layout
 
 
@@ -922,9 +1008,11 @@ def main(argv=None):
     parser.add_argument("stick")
     parser.add_argument("schematic")
     parser.add_argument("gds")
+    parser.add_argument("--routes", help="committed routes to use where they match the inputs")
+    parser.add_argument("--write-routes", help="write the routes used here")
     args = parser.parse_args(argv)
     try:
-        generate(args.stick, args.schematic, args.gds)
+        generate(args.stick, args.schematic, args.gds, args.routes, args.write_routes)
     except StickError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

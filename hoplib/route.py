@@ -434,6 +434,38 @@ class Router:
             paths[net] = self.readd(old)
         self.present = saved
 
+    def repair_pairs(self, paths, nets):
+        """Rip up two contested nets together and route them one after the other, in both orders, with
+        every other net as a hard obstacle; keep the first order that leaves neither in conflict."""
+        saved = self.present
+        self.present = 1e6
+        for first, second in itertools.combinations(nets, 2):
+            if first not in {n for n, _ in self.contested_pairs(paths)} and second not in {n for n, _ in self.contested_pairs(paths)}:
+                continue
+            olds = {net: paths.pop(net) for net in (first, second)}
+            for old in olds.values():
+                for _, piece in old:
+                    self.routed.remove(piece)
+            done = False
+            for order in ((first, second), (second, first)):
+                fresh = {}
+                try:
+                    for net in order:
+                        fresh[net] = self.route_net(net)
+                except RuntimeError:
+                    pass
+                if len(fresh) == 2 and not any(n in fresh for n, _ in self.contested_pairs(fresh)):
+                    paths.update(fresh)
+                    done = True
+                    break
+                for placed in fresh.values():
+                    for _, piece in placed:
+                        self.routed.remove(piece)
+            if not done:
+                for net, old in olds.items():
+                    paths[net] = self.readd(old)
+        self.present = saved
+
     def readd(self, old):
         return [(node, self.routed.add(piece.layer, piece.box, piece.net)) for node, piece in old]
 
@@ -451,6 +483,9 @@ class Router:
             contested = self.contested_pairs(paths)
             if contested:
                 self.repair(paths, sorted({net for net, _ in contested}))
+                contested = self.contested_pairs(paths)
+            if contested and len({net for net, _ in contested}) <= 4:
+                self.repair_pairs(paths, sorted({net for net, _ in contested}))
                 contested = self.contested_pairs(paths)
             if self.trace_rounds:
                 print(f"round {round}: {len(contested)} contested", sorted({net for net, _ in contested}))

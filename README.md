@@ -53,6 +53,7 @@ You build the library with `make` and test it with `make test`, both from the re
 | `make unit` | runs the unit tests only |
 | `make signoff` | builds the library and runs `signoff run signoff/hop.toml` |
 | `make views` | builds the library and copies the built SPICE and LEF views over the committed ones in `views/` |
+| `make routes` | builds the library and copies the routes just used over the committed ones in `cells/NAME/routes.txt` |
 | `make clean` | removes `build/` |
 
 The views in `views/` are committed, and signoff's rebuilt check compares them with the ones just built. Run `make views` after a change to a schematic, a stick diagram or the generator, and commit the result.
@@ -168,6 +169,8 @@ pl  tap  .  .
 `hoplib/layout.py` draws a cell from its stick diagram and netlist (`make` runs `.venv/bin/python -m hoplib.layout STICK NETLIST GDS`). Device sizes come from the schematic, never from the stick. The generator checks the stick against the schematic, places the columns at the least spacing that their gate lengths allow and centres them in the cell. It places the kit's SG13_dev `nmos` and `pmos` PCells and draws the gaps, supply contacts, taps and the stick's own wires. It then draws the template: the VSS and VDD rails, both NWells, both pSD bands, the Metal3 VDDL strap and the prBoundary.
 
 What the stick leaves open is routed on Metal1 and Metal2 by the project's own negotiated-congestion router (`hoplib/route.py`). It routes on a grid of the stick's columns and the Metal2 tracks, and adds poly contacts to gates where it needs them. Pieces under the least metal area are grown until they meet it, and notches within one net are filled. The generator then checks spacing, notches, least areas, shorts and opens on what it drew.
+
+The router's result is committed with the cell as `cells/NAME/routes.txt`, a generated file that carries a digest of the stick, the netlist and the generator. `make` draws the cell from it where the digest matches and routes again only where it does not, which takes minutes for the CMLS. After a change to a stick, a schematic or the generator, run `make routes` and commit the new files.
 
 A stick is refused, with the file, line and column, when it names a device that the schematic lacks, leaves one out, puts one in the wrong band or breaks a rule value that the generator knows:
 
