@@ -241,8 +241,9 @@ def simulate(dut_text, dut_name, point, folder):
 
 # Search space
 
-# A VDDL pmos contact strip must keep M1.b from the VSS rail, which holds its finger to 0.74 um
-BAND_LIMIT = {"n": 1.18, "ph": 1.18, "pl": 0.74}
+# A pmos contact strip must keep M1.b from the rail beside its band, which holds a VDDL pmos finger
+# to 0.72 um and a VDD pmos finger with a signal contact to 1.10 um in the layout generator
+BAND_LIMIT = {"n": 1.18, "ph": 1.10, "pl": 0.72}
 FINGER_BUDGET = {"hop_lscls_1": 9, "hop_lscmls_1": 10}
 COLUMN = 0.38
 MIN_WIDTH = 0.15

@@ -31,7 +31,7 @@ The project uses two virtual environments in the repository root.
 | `.venv` | klayout, numpy, psutil and pytest, from `requirements.txt` | layout generator, LEF writer, unit tests |
 | `.venv-hdl` | hdl21 and ihp-hdl21, from `requirements-hdl.txt` | cell schematics, shifter sizing study |
 
-To build them by hand:
+To build them yourself:
 
 ```sh
 python3.11 -m venv .venv && .venv/bin/pip install -r requirements.txt
