@@ -483,13 +483,13 @@ class Generator:
         half = R["Mn.d"] / R["Mn.a"] / 2 + 0.005
         self.add("Metal2", box(x - R["Mn.a"] / 2, y - half, x + R["Mn.a"] / 2, y + half), net, token)
 
-    def via(self, level, x, y, net, token, vertical=True):
+    def via(self, level, x, y, net, token):
         half = R["V1.a"] / 2
         along, across = half + 0.05, half + (0.01 if level == 1 else 0.005)
         below, above = ("Metal1", "Metal2") if level == 1 else ("Metal2", "Metal3")
         cut = L.VIA1 if level == 1 else L.VIA2
         self.add(cut, box(x - half, y - half, x + half, y + half), net, token)
-        lower = box(x - across, y - along, x + across, y + along) if vertical else box(x - along, y - across, x + along, y + across)
+        lower = box(x - across, y - along, x + across, y + along)
         if below == "Metal2":
             lower = box(x - 0.10, y - along, x + 0.10, y + along)
         self.add(below, lower, net, token)
@@ -737,7 +737,7 @@ class Generator:
         for layer, shape, net in added:
             self.add(ROUTED[layer], shape, net, None)
 
-    def find_crossing(self, net, stub=True):
+    def find_crossing(self, net):
         """A crossing of a Metal1 track and a Metal2 track on the net's Metal1, or one that a short stub can reach."""
         crossings = [(T.m2_track_x(k), T.m1_track_y(j)) for k in range(self.stick.sites) for j in T.M1_SIGNAL_TRACKS]
         mine = [shape for shape in self.shapes if shape.layer == "Metal1" and shape.net == net]
@@ -955,7 +955,7 @@ def inputs_digest(stick_path, schematic_path):
     return digest.hexdigest()
 
 
-def read_routes(path, cell, digest):
+def read_routes(path, digest):
     """The committed routes of a cell, or None where they were made from other inputs."""
     path = Path(path)
     if not path.is_file():
@@ -989,7 +989,7 @@ def generate(stick_path, schematic_path, gds_path, routes=None, routes_out=None)
     sheet = stick.read(stick_path)
     schematic = spice.read(schematic_path, sheet.cell)
     digest = inputs_digest(stick_path, schematic_path)
-    cached = read_routes(routes, sheet.cell, digest) if routes else None
+    cached = read_routes(routes, digest) if routes else None
     if routes and cached is None:
         print(f"{sheet.cell}: the routes in {routes} were made from other inputs, so the cell is routed again")
     generator = Generator(sheet, schematic, cached)

@@ -128,10 +128,6 @@ class Board:
                     found.append(piece)
         return found
 
-    def covers(self, layer, x, y, net):
-        point = db.Point(um(x), um(y))
-        return any(piece.net == net and piece.box.contains(point) for piece in self.near(layer, db.Box(point, point), 0))
-
 
 @dataclasses.dataclass
 class Gate:

@@ -29,8 +29,8 @@ def test_routes_made_from_other_inputs_are_not_used(tmp_path):
     routes = tmp_path / "routes.txt"
     layout.generate(CASES / "inv.txt", CASES / "inv.spice", tmp_path / "a.gds", routes_out=routes)
     digest = layout.inputs_digest(CASES / "inv.txt", CASES / "inv.spice")
-    assert layout.read_routes(routes, "hop_testinv", digest)
-    assert layout.read_routes(routes, "hop_testinv", "0" * 64) is None
+    assert layout.read_routes(routes, digest)
+    assert layout.read_routes(routes, "0" * 64) is None
 
 
 def test_cached_routes_draw_the_same_cell(tmp_path):
@@ -49,11 +49,11 @@ def test_garbled_route_fails(tmp_path):
     routes.write_text("\n".join(lines) + "\n")
     digest = layout.inputs_digest(CASES / "inv.txt", CASES / "inv.spice")
     with pytest.raises(StickError, match="cannot read the route"):
-        layout.read_routes(routes, "hop_testinv", digest)
+        layout.read_routes(routes, digest)
 
 
 def test_missing_digest_line_fails(tmp_path):
     routes = tmp_path / "routes.txt"
     routes.write_text("# no inputs here\nMetal1 A 0 0 10 10\n")
     with pytest.raises(StickError, match="no '# inputs' line"):
-        layout.read_routes(routes, "hop_testinv", "0" * 64)
+        layout.read_routes(routes, "0" * 64)
