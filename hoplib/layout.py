@@ -621,7 +621,7 @@ class Generator:
             restore()
             self.banned |= {(layer, polygon.bbox()) for layer, polygon, _ in small}
             self.avoid += [(place.x * DBU, place.y * DBU) for place in notches]
-        raise StickError(self.stick.path, 1, 1, "the router found no layout that meets the least metal areas")
+        raise StickError(self.stick.path, 1, 1, "after 6 attempts the router found no layout that meets the least metal areas and leaves no notch")
 
     def bridge_notches(self):
         """Fill a gap or notch that one net leaves under the spacing rule, where no other net is near."""
