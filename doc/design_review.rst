@@ -86,7 +86,7 @@ The plan was reviewed by reviewers who had no part in it and got only the requir
 Layout method
 -------------
 
-Building the cells changed how they are laid out: the stick's columns are compacted to the kit's contacted pitch instead of a 0.48 um grid, every finger is its own PCell, and an in-cell router draws the wiring. That change was reviewed in the same way, by a reviewer who had no part in it and read only the plan, its earlier review, the house rules, the description of the change (now ``doc/layout_method.md``) and the kit's rule tables.
+Building the cells changed how they are laid out: the stick's columns are compacted to the kit's contacted pitch instead of a 0.48 um grid, every finger is its own PCell, and an in-cell router draws the wiring. That change was reviewed in the same way, by a reviewer who had no part in it and read only the plan, its earlier review, the house rules, the description of the change (now ``doc/layout_method.md``), the kit's rule tables and the help text of ``signoff``.
 
 .. list-table::
    :header-rows: 1

@@ -190,7 +190,7 @@ class Generator:
     # Place columns
     def column_positions(self):
         sheet, xs = self.stick, []
-        reaches, lengths = {}, {}
+        reaches = {}
         for index in range(1, sheet.columns, 2):
             found = []
             for band in stick.BAND_ROWS:
@@ -200,7 +200,6 @@ class Generator:
             if found:
                 # The widest reach sets the column; the other fingers have their contacts moved out to it
                 reaches[index] = max(reach(device) for device in found)
-                lengths[index] = max(device.l for device in found)
         x = LEFT_CONTACT
         for index in range(sheet.columns):
             if index % 2 == 0:
@@ -215,7 +214,7 @@ class Generator:
         if right > self.width + 1e-9:
             raise StickError(sheet.path, 1, 1, f"the columns need {right:.3f} um, {(right / T.SITE_WIDTH):.2f} sites; the cell has {sheet.sites} sites ({self.width} um)")
         shift = snap((self.width - right) / 2)
-        self.xs, self.lengths = [snap(x + shift) for x in xs], lengths
+        self.xs = [snap(x + shift) for x in xs]
 
     def x_of(self, text, token):
         if text.isdigit():
@@ -779,7 +778,6 @@ class Generator:
         for shape in self.shapes:
             by_layer[shape.layer].append(shape)
         for layer, shapes in by_layer.items():
-            rule = um(SPACING[layer])
             for n, one in enumerate(shapes):
                 for other in shapes[n + 1:]:
                     if one.net is None or other.net is None or one.net == other.net:
