@@ -2,9 +2,11 @@
 
 PYTHON := .venv/bin/python
 HDL := .venv-hdl/bin/python
+PYTHON311 ?= python3.11
 SIGNOFF := signoff
 export PYTHONPATH := $(CURDIR)
 export PDK_ROOT ?= /opt/pdk
+export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
 CELLS := hop_tap hop_lscls_1 hop_lscmls_1
 KIND_hop_tap := tap
@@ -13,29 +15,46 @@ SPICE := $(CELLS:%=build/views/spice/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/views/lef/%.lef) build/views/lef/hop_site.lef
 GENERATOR := $(wildcard hoplib/*.py tech/*.py)
+VENV := .venv/installed.txt
+VENV_HDL := .venv-hdl/installed.txt
 
-.PHONY: all routes views test unit signoff clean
+.PHONY: all environments routes views test unit signoff clean
 .DELETE_ON_ERROR:
 
 all: $(SPICE) $(GDS) $(LEF)
 
+environments: $(VENV) $(VENV_HDL)
+
+# Python environments, installed again when their requirements change
+$(VENV): requirements.txt
+	@command -v $(PYTHON311) >/dev/null || { echo "error: $(PYTHON311) is not on PATH" >&2; exit 1; }
+	@[ -x .venv/bin/python ] || $(PYTHON311) -m venv .venv
+	.venv/bin/pip install -q -r requirements.txt
+	.venv/bin/pip freeze > $@
+
+$(VENV_HDL): requirements-hdl.txt
+	@command -v $(PYTHON311) >/dev/null || { echo "error: $(PYTHON311) is not on PATH" >&2; exit 1; }
+	@[ -x .venv-hdl/bin/python ] || $(PYTHON311) -m venv .venv-hdl
+	.venv-hdl/bin/pip install -q -r requirements-hdl.txt
+	.venv-hdl/bin/pip freeze > $@
+
 # Schematics
-build/views/spice/%.spice: cells/%/schematic.py hoplib/shifter.py hoplib/netlist.py
+build/views/spice/%.spice: cells/%/schematic.py hoplib/shifter.py hoplib/netlist.py $(VENV_HDL)
 	@mkdir -p $(@D)
 	$(HDL) cells/$*/schematic.py $@
 
 # Layouts, from the committed routes where they match the inputs
-build/gds/%.gds: cells/%/stick.txt cells/%/routes.txt build/views/spice/%.spice $(GENERATOR)
+build/gds/%.gds: cells/%/stick.txt cells/%/routes.txt build/views/spice/%.spice $(GENERATOR) $(VENV)
 	@mkdir -p $(@D)
 	$(PYTHON) -m hoplib.layout cells/$*/stick.txt build/views/spice/$*.spice $@ \
 		--routes cells/$*/routes.txt --write-routes build/routes/$*.txt
 
 # Abstracts
-build/views/lef/%.lef: build/gds/%.gds build/views/spice/%.spice hoplib/lef.py
+build/views/lef/%.lef: build/gds/%.gds build/views/spice/%.spice hoplib/lef.py $(VENV)
 	@mkdir -p $(@D)
 	$(PYTHON) -m hoplib.lef --cell $* --kind $(or $(KIND_$*),core) --gds $< --spice build/views/spice/$*.spice --out $@
 
-build/views/lef/hop_site.lef: hoplib/lef.py tech/template.py
+build/views/lef/hop_site.lef: hoplib/lef.py tech/template.py $(VENV)
 	@mkdir -p $(@D)
 	$(PYTHON) -m hoplib.lef --site $@
 
@@ -49,14 +68,16 @@ views: all
 	cp build/views/spice/*.spice views/spice/
 	cp build/views/lef/*.lef views/lef/
 
-unit:
-	$(PYTHON) -m pytest -q tests
+unit: $(VENV) $(VENV_HDL)
+	$(PYTHON) -m pytest -v tests
 
 signoff: all
 	$(SIGNOFF) run signoff/hop.toml
 
 # Each stage prints its own time
 test:
+	@start=$$(date +%s); status=0; $(MAKE) --no-print-directory environments || status=$$?; \
+	echo "stage environments: $$(( $$(date +%s) - start )) s"; exit $$status
 	@start=$$(date +%s); status=0; $(MAKE) --no-print-directory -j$$(nproc) all || status=$$?; \
 	echo "stage build: $$(( $$(date +%s) - start )) s"; exit $$status
 	@start=$$(date +%s); status=0; $(MAKE) --no-print-directory unit || status=$$?; \

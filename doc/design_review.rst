@@ -83,6 +83,81 @@ The plan was reviewed by reviewers who had no part in it and got only the requir
      - The fault is caught by ``lvs:hop_array``, where the VDDL pmos bodies move to VDD, and is added with the array.
      - Comes with the later abutment array issue. Pending until then.
 
+Second review
+-------------
+
+A second reviewer read the requirements and the plan after the first cells were drawn and worked four cases through them without simulating. Each case was checked against the plan and the kit's threshold table, and the plan and the locked specification were changed. The first case was then simulated on the committed shifters.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R15
+     - At VDDL 0.65 V on cold slow silicon at VDD 1.32 V, the input nmos keeps 0.10 V of overdrive against 0.75 V on the cross-coupled pmos, so it must be about 53 times as strong. That point was never simulated or gated. On the schematic the committed CLS does not switch there (X stays low), while the CMLS reaches full swing with 1304 ps on its worse edge, against a bound of 1200 ps.
+     - high
+     - Swing and mismatch rows for both shifters and a CMLS delay row at cold and VDD 1.32 V are in the locked specification. The sizing search reads its points from the specification, so it now gates cold at VDD 1.32 V with VDDL 0.65 and 1.2 V.
+     - ``.venv-hdl/bin/python study/size_shifters.py --committed`` (``results/committed_points.md``) for the schematic. The chain bench rows ``cls_swing_cold_high_vdd``, ``cmls_swing_cold_high_vdd``, ``cls_mismatch_high_vdd``, ``cmls_mismatch_high_vdd`` and ``cmls_delay_cold_high_vdd`` come with the Figure 10 study, where both shifters are sized again. They stand on the pending list until then.
+   * - R16
+     - With CLK_H selected, EN from the lane has no fixed phase to the clock it gates. A shifted EN that reaches the gate's latch as CLK rises leaves the latch output moving while the AND gate opens, and some of the 16 latches can take a runt pulse.
+     - high
+     - EN reaches the clock gate only through the level-shifting synchroniser ``hop_lssync2_1``, clocked by the mux output. The block bench sweeps EN over 16 phases of CLK_H and over SEL handovers.
+     - The row ``block_min_pulse`` of the block bench, with the synchroniser in release 2 and the block in release 3. Pending until then.
+   * - R17
+     - If S reverses within a latch delay of a handover, CLK0's open latch still sees CLK1's enable low and takes a 1, so both enables rise and X merges the two clocks. No row switched the mux.
+     - high
+     - Each pair's first latch takes S only while both latches of the other pair are low (as changed by R19). The muxswitch bench runs two unrelated clocks with S toggled at swept times, reversals included.
+     - The row ``mux_min_pulse`` of the muxswitch bench, with the mux in release 2. Pending until then.
+   * - R18
+     - On slow silicon the pass device of the bypass-enabled shifter is weakest at 25 C, where the hand estimate of the bypass limit is 0.56 V against 0.62 V at 125 C. Only 125 C was checked.
+     - medium
+     - Bypass limit, swing and delay rows on slow silicon at 25 C, and the pass device is sized there.
+     - The rows ``bels_bypass_limit_slow25``, ``bels_bypass_swing_slow25`` and ``bels_bypass_faster_slow25`` of the bypass bench, with the BELS in release 2. Pending until then.
+
+Review of the changes
+---------------------
+
+The changes made after the second review, with the three shifter rules and the overshoot rows that a post-layout measurement led to, were reviewed by reviewers who had no part in them and got the requirements and the changed plan. They ran short ngspice decks of their own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R19
+     - A mux that accepts a new S only after a handover has finished locks up when S selects a stopped CLK_L, because CLK_L's enable never rises, and every latch clock stops until RST_N.
+     - high
+     - A reversal cancels a handover whose new pair is still all low. The muxswitch bench selects a stopped clock and returns.
+     - The row ``mux_stopped_recover`` (at most 4 cycles) of the muxswitch bench in release 2, and the SEL handovers to a stopped CLK_L in the block bench in release 3. Pending until then.
+   * - R20
+     - The synchronised EN, already at VDD, went back through a VDDL input stage into the level-shifting clock gate. With VDDL off the gate kept its power-up state, and on cold silicon the stage took most of a 2 ns cycle.
+     - medium
+     - The block gates with the plain clock gate ``hop_icg_1`` behind the synchroniser, which RST_N clears.
+     - The block bench's EN sweep and ``block_min_pulse`` in release 3, and the area goal of ``hop_icg_1``. Pending until then.
+   * - R21
+     - The synchroniser's area goal could not be met at any whole number of sites, and the latch and clock gate goals rested on a 14-site shifting stage that did not add up.
+     - medium
+     - The synchroniser may take 66 sites on the basis of an 11-site shifting stage, and the latch and clock gate keep 28 sites on the same basis.
+     - The area goals of ``hop_lssync2_1``, ``hop_lsdlhq_1`` and ``hop_lsicg_1`` in the goals check of signoff, with the cells in release 2. Pending until then.
+   * - R22
+     - An array row with one tap left nmos up to 27.8 um (release 1) and 61 um (release 2) from a p-tap, which the kit's latch-up deck flags.
+     - high
+     - Every row of ``hop_array`` and of a block holds ``hop_tap`` at both ends and at most 36 um apart.
+     - ``drc:hop_array`` and ``lvs:hop_array`` with the abutment array issue, and the routed test block. Pending until then.
+   * - R23
+     - The third shifter rule blamed the CMLS's cold leakage on a series pmos that is not fully off. Equal-width cores showed the stack working, and the excess on cold silicon is the gate current of the conducting series pmos, which grows with its area.
+     - medium
+     - The rule names the gate current, asks for the least series pmos area and no wider nmos than the CLS's, and leakage is reported per corner and per device.
+     - The row ``cmls_leak`` at every corner in the chain bench (Figure 10 study), with the circuits changed in the shifter rework. Pending until then.
+
 Layout method
 -------------
 

@@ -6,8 +6,19 @@ import hdl21 as h
 import ihp_hdl21
 from hdl21.prefix import µ
 
-NMOS = ihp_hdl21.xtors[list(ihp_hdl21.xtors)[0]]
-PMOS = ihp_hdl21.xtors[list(ihp_hdl21.xtors)[1]]
+MODELS = {"n": "sg13_lv_nmos", "p": "sg13_lv_pmos"}
+
+
+def kit_device(model):
+    """Return the ihp-hdl21 device whose model name is given."""
+    found = [device for device in ihp_hdl21.xtors.values() if device.name == model]
+    if len(found) != 1:
+        names = sorted(device.name for device in ihp_hdl21.xtors.values())
+        raise LookupError(f"ihp-hdl21 has {len(found)} devices named {model}, expected one; it lists {names}")
+    return found[0]
+
+
+XTORS = {polarity: kit_device(model) for polarity, model in MODELS.items()}
 
 PORTS = ("A", "X", "VDD", "VDDL", "VSS")
 
@@ -90,7 +101,7 @@ def shifter(name, kind, sizes):
     for device, (polarity, drain, gate, source, body) in table.items():
         width, length, fingers = sizes[device]
         params = ihp_hdl21.IhpMosParams(w=microns(width), l=microns(length), ng=int(fingers))
-        xtor = (NMOS if polarity == "n" else PMOS)(params)
+        xtor = XTORS[polarity](params)
         pins = {pin: getattr(module, net) for pin, net in zip("dgsb", (drain, gate, source, body))}
         setattr(module, device, xtor(**pins))
     return module

@@ -9,13 +9,19 @@ import random
 import subprocess
 import sys
 import time
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from tech import template  # noqa: E402
+
 RUNS = ROOT / "build" / "runs" / "sizing"
+LIMITS = ROOT / "signoff" / "hop.limits.toml"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 MODELS = KIT / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
 OSDI = KIT / "libs.tech" / "ngspice" / "osdi"
@@ -26,19 +32,31 @@ STOP = CYCLES * PERIOD + 1e-9
 SETTLE = PERIOD
 INPUT_EDGE = 50e-12
 SAMPLE_GUARD = 100e-12
-SWING_LIMIT = 90.0
 VECTORS = ("time", "v(a)", "v(x)", "i(vvdd)", "i(vvddl)")
 
-CORNERS = {"typ": ("tt", 25), "slow": ("ss", 125), "cold": ("ss", -40)}
+# Rows of the locked specification that the search is held to or reports against
+SWING_ROWS = ("cls_swing", "cmls_swing", "cls_swing_high_vdd", "cmls_swing_high_vdd",
+              "cls_swing_cold_high_vdd", "cmls_swing_cold_high_vdd")
+DELAY_ROWS = ("cmls_delay_typ", "cmls_delay_slow", "cmls_delay_cold", "cmls_delay_cold_high_vdd")
+SKEW_ROWS = ("cmls_skew",)
+RATIO_ROWS = ("cmls_faster_low",)
+SWING_FIGURES = ("chain.cls_swing_pct", "chain.cmls_swing_pct")
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 
 
 class SimulationError(RuntimeError):
     pass
 
 
+class SpecificationError(ValueError):
+    pass
+
+
 @dataclass(frozen=True)
 class Point:
     corner: str
+    process: str
+    temp: float
     vdd: float
     vddl: float
     gated: bool = True
@@ -48,25 +66,158 @@ class Point:
         return f"{self.corner}_{self.vdd:.2f}_{self.vddl:.2f}"
 
 
-# Slow and cold run VDDL 1.2 V as VDDL = VDD = 1.08 V, because VDDL never exceeds VDD
-GATED = (
-    Point("typ", 1.20, 0.65),
-    Point("typ", 1.32, 0.65),
-    Point("slow", 1.08, 0.65),
-    Point("cold", 1.08, 0.65),
-    Point("typ", 1.20, 1.20),
-    Point("typ", 1.32, 1.20),
-    Point("slow", 1.08, 1.08),
-    Point("cold", 1.08, 1.08),
-)
+@dataclass(frozen=True)
+class Specification:
+    gated: tuple
+    printed: tuple
+    swing_bounds: dict
+    delay_bounds: dict
+    skew_bounds: dict
+    ratio_points: frozenset
 
-PRINTED = tuple(
-    Point(corner, vdd, vddl, gated=False)
-    for corner, vdd in (("typ", 1.20), ("slow", 1.08), ("cold", 1.08))
-    for vddl in (0.70, 0.80, 1.00)
-)
+    @staticmethod
+    def key(point):
+        return (point.corner, point.vdd, point.vddl)
 
-DELAY_TARGETS_PS = {"typ": 350.0, "slow": 700.0, "cold": 1200.0}
+    def swing_bound(self, point):
+        return self.swing_bounds[self.key(point)]
+
+    def delay_bound(self, point):
+        return self.delay_bounds.get(self.key(point))
+
+    def skew_bound(self, point):
+        return self.skew_bounds.get(self.key(point))
+
+
+# Reading the locked specification
+
+def _number(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise SpecificationError(f"{where} is {value!r}, not a number")
+    return float(value)
+
+
+def _values(value, where):
+    values = value if isinstance(value, list) else [value]
+    if not values:
+        raise SpecificationError(f"{where} is empty")
+    return [_number(item, where) for item in values]
+
+
+def read_corners(data, path):
+    corners = {}
+    for index, corner in enumerate(data.get("corner", [])):
+        name = corner.get("name")
+        if not isinstance(name, str):
+            raise SpecificationError(f"{path}: corner {index + 1} has no name")
+        where = f"{path}: corner {name}"
+        process = corner.get("process")
+        if process not in PROCESSES:
+            raise SpecificationError(f"{where}: process {process!r} is not one of {', '.join(PROCESSES)}")
+        params = corner.get("params", {})
+        if "vddl" not in params:
+            raise SpecificationError(f"{where} has no vddl parameter")
+        for key in ("temp", "vdd"):
+            if key not in corner:
+                raise SpecificationError(f"{where} has no {key}")
+        corners[name] = {
+            "process": process,
+            "temp": _number(corner["temp"], f"{where} temp"),
+            "vdd": _number(corner["vdd"], f"{where} vdd"),
+            "vddl": _number(params["vddl"], f"{where} vddl"),
+        }
+    if not corners:
+        raise SpecificationError(f"{path} has no [[corner]]")
+    return corners
+
+
+def read_row(rows, name, figures, bound, path):
+    """Return a spec row by name, checked for its figure and a numeric bound."""
+    found = [row for row in rows if row.get("name") == name]
+    if len(found) != 1:
+        raise SpecificationError(f"{path}: expected one [[spec]] row {name}, found {len(found)}")
+    row = found[0]
+    if row.get("figure") not in figures:
+        raise SpecificationError(f"{path}: row {name} has figure {row.get('figure')!r}, expected {' or '.join(figures)}")
+    if bound not in row:
+        raise SpecificationError(f"{path}: row {name} has no {bound}")
+    _number(row[bound], f"{path}: row {name} {bound}")
+    return row
+
+
+def row_points(row, corners, path):
+    """Yield (corner, vdd, vddl list) for each corner that a row holds at."""
+    where = f"{path}: row {row['name']}"
+    at = row.get("at", {})
+    if set(at) - {"vdd", "vddl"}:
+        raise SpecificationError(f"{where} is held at {sorted(set(at) - {'vdd', 'vddl'})}, which the sizing bench cannot set")
+    names = row.get("corners", list(corners))
+    unknown = [name for name in names if name not in corners]
+    if unknown:
+        raise SpecificationError(f"{where} names unknown corners {unknown}")
+    for name in names:
+        corner = corners[name]
+        vdd = _number(at["vdd"], f"{where} vdd") if "vdd" in at else corner["vdd"]
+        vddls = _values(at["vddl"], f"{where} vddl") if "vddl" in at else [corner["vddl"]]
+        yield name, vdd, vddls
+
+
+def row_bounds(rows, names, figures, bound, corners, path):
+    """Return {(corner, vdd, vddl): value} of a group of rows, the strictest where two rows meet."""
+    strictest = max if bound == "min" else min
+    found = {}
+    for name in names:
+        row = read_row(rows, name, figures, bound, path)
+        for corner, vdd, vddls in row_points(row, corners, path):
+            for vddl in vddls:
+                key = (corner, vdd, vddl)
+                found[key] = strictest(found[key], float(row[bound])) if key in found else float(row[bound])
+    return found
+
+
+def read_specification(path=LIMITS):
+    """Read the points and the bounds of the sizing search from the locked specification.
+
+    The ends of each swing row's VDDL list are gated in the search, and the points between them are printed.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise SpecificationError(f"{path}: the locked specification is missing")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise SpecificationError(f"{path}: {error}") from None
+    corners = read_corners(data, path)
+    rows = data.get("spec", [])
+
+    # Swing rows give the points
+    gated, printed = {}, {}
+    for name in SWING_ROWS:
+        row = read_row(rows, name, SWING_FIGURES, "min", path)
+        for corner, vdd, vddls in row_points(row, corners, path):
+            ends = (min(vddls), max(vddls))
+            for vddl in vddls:
+                point = Point(corner, corners[corner]["process"], corners[corner]["temp"], vdd, vddl, vddl in ends)
+                key = (corner, vdd, vddl)
+                (gated if point.gated else printed)[key] = point
+    printed = {key: point for key, point in printed.items() if key not in gated}
+
+    # Bounds at each point, the strictest where rows meet
+    swing = row_bounds(rows, SWING_ROWS, SWING_FIGURES, "min", corners, path)
+    delay = row_bounds(rows, DELAY_ROWS, ("chain.cmls_delay_ps",), "max", corners, path)
+    skew = row_bounds(rows, SKEW_ROWS, ("chain.cmls_skew_ps",), "max", corners, path)
+    ratio = row_bounds(rows, RATIO_ROWS, ("chain.delay_ratio",), "max", corners, path)
+    ungated = sorted(key for key in delay if key not in gated)
+    if ungated:
+        raise SpecificationError(f"{path}: delay bounds at {ungated} have no gated swing point")
+    unsimulated = sorted(key for key in {**skew, **ratio} if key not in gated and key not in printed)
+    if unsimulated:
+        raise SpecificationError(f"{path}: skew or ratio rows at {unsimulated} have no swing point")
+
+    order = list(corners)
+    gated = sorted(gated.values(), key=lambda point: (point.vddl, order.index(point.corner), point.vdd))
+    printed = sorted(printed.values(), key=lambda point: (order.index(point.corner), point.vdd, point.vddl))
+    return Specification(tuple(gated), tuple(printed), swing, delay, skew, frozenset(ratio))
 
 
 # Waveform reading and measurement
@@ -168,8 +319,8 @@ def measure(waves, vdd, vddl, settle=SETTLE):
     return {key: float(value) for key, value in result.items()}
 
 
-def full_swing(result):
-    return bool(result["swing_pct"] >= SWING_LIMIT and math.isfinite(result["rise_ps"]) and math.isfinite(result["fall_ps"]))
+def full_swing(result, limit):
+    return bool(result["swing_pct"] >= limit and math.isfinite(result["rise_ps"]) and math.isfinite(result["fall_ps"]))
 
 
 # Testbench
@@ -185,7 +336,7 @@ def inverter(name, nmos_w, pmos_w, fingers):
 
 def bench_deck(dut_text, dut_name, point, output):
     """Return a deck: A driven through two VDDL inverters, X loaded by a VDDL clock inverter and 2 fF."""
-    process, temperature = CORNERS[point.corner]
+    process, temperature = point.process, point.temp
     high = PERIOD / 2 - INPUT_EDGE
     return "\n".join([
         f"* {dut_name} sizing bench at {point.name}",
@@ -241,9 +392,7 @@ def simulate(dut_text, dut_name, point, folder):
 
 # Search space
 
-# A pmos contact strip must keep M1.b from the rail beside its band, which holds a VDDL pmos finger
-# to 0.72 um and a VDD pmos finger with a signal contact to 1.10 um in the layout generator
-BAND_LIMIT = {"n": 1.18, "ph": 1.10, "pl": 0.72}
+BAND_LIMIT = template.FINGER_LIMIT
 FINGER_BUDGET = {"hop_lscls_1": 9, "hop_lscmls_1": 10}
 COLUMN = 0.38
 MIN_WIDTH = 0.15
@@ -385,38 +534,37 @@ def worst_delay(result):
     return max(result["rise_ps"], result["fall_ps"])
 
 
-def shortfall(results):
+def shortfall(results, spec):
     """Sum how far a candidate misses full swing and the settle limit over the gated points."""
     total = 0.0
-    for result in results.values():
+    for point, result in results.items():
         if result is None:
             total += 10.0
             continue
-        total += max(0.0, SWING_LIMIT - result["swing_pct"]) / 10.0
+        total += max(0.0, spec.swing_bound(point) - result["swing_pct"]) / 10.0
         delay = worst_delay(result)
         total += 10.0 if not math.isfinite(delay) else max(0.0, delay - SETTLE_LIMIT_PS) / SETTLE_LIMIT_PS
     return total
 
 
-def delay_ratio(results):
-    """Return the worst CMLS delay at VDDL 0.65 V over its target, across the three corners."""
-    ratios = []
-    for point, result in results.items():
-        if point.vddl == 0.65 and point.vdd != 1.32:
-            ratios.append(worst_delay(result) / DELAY_TARGETS_PS[point.corner])
+def delay_ratio(results, spec):
+    """Return the worst CMLS delay over its bound, across the points that have one."""
+    ratios = [worst_delay(result) / spec.delay_bound(point) for point, result in results.items() if spec.delay_bound(point)]
+    if not ratios:
+        raise SpecificationError("no simulated point has a CMLS delay bound")
     return max(ratios)
 
 
-def score(cell, sizes, results):
+def score(cell, sizes, results, spec):
     """Return a sortable score: full swing first, then the CMLS delay goal, then gate area.
 
     The delay ratio is binned to DELAY_BIN, so that gate area decides between sizings of the same delay.
     """
-    missed = shortfall(results)
+    missed = shortfall(results, spec)
     if missed > 0:
         return (2, missed, 0.0)
     if cell.kind == "cmls":
-        ratio = delay_ratio(results)
+        ratio = delay_ratio(results, spec)
         if ratio > DELAY_GOAL:
             return (1, math.ceil(ratio / DELAY_BIN) * DELAY_BIN, gate_area(sizes))
     return (0, 0.0, gate_area(sizes))
@@ -445,12 +593,18 @@ class Evaluator:
 
     def run(self, cell, batch, points):
         """Simulate a batch of sizings at the given points; return one {point: result} per sizing."""
-        texts = [cell.netlist(sizes) for sizes in batch]
+        return self.run_texts(cell, [cell.netlist(sizes) for sizes in batch], points)
+
+    def run_text(self, cell, text, points):
+        """Simulate one netlist at the given points; return {point: result}."""
+        return self.run_texts(cell, [text], points)[0]
+
+    def run_texts(self, cell, texts, points):
         tasks = [(text, cell.name, point) for text in texts for point in points]
         outputs = self.pool.map(_run, tasks, chunksize=1)
         self.simulations += len(tasks)
         results = []
-        for index in range(len(batch)):
+        for index in range(len(texts)):
             chunk = outputs[index * len(points):(index + 1) * len(points)]
             entry = {}
             for point, output in zip(points, chunk):
@@ -465,7 +619,7 @@ class Evaluator:
 
 # Search
 
-def search(cell, evaluator, rng, samples, generations, children):
+def search(cell, evaluator, rng, samples, generations, children, spec):
     bands = cell.bands()
 
     def draw(make):
@@ -479,8 +633,8 @@ def search(cell, evaluator, rng, samples, generations, children):
     # Sample the space at random
     batch = [(start_vector(cell), decode(start_vector(cell), bands, cell))]
     batch += [draw(lambda: random_vector(rng, cell)) for _ in range(samples - 1)]
-    results = evaluator.run(cell, [sizes for _, sizes in batch], GATED)
-    scored = [(score(cell, sizes, result), vector, sizes, result) for (vector, sizes), result in zip(batch, results)]
+    results = evaluator.run(cell, [sizes for _, sizes in batch], spec.gated)
+    scored = [(score(cell, sizes, result, spec), vector, sizes, result) for (vector, sizes), result in zip(batch, results)]
     best = min(scored, key=lambda item: item[0])
     feasible = sum(1 for item in scored if item[0][0] < 2)
     summary = {"random_passed": feasible}
@@ -490,10 +644,10 @@ def search(cell, evaluator, rng, samples, generations, children):
     sigma = 0.3
     for generation in range(generations):
         batch = [draw(lambda: mutate(best[1], rng, sigma, cell)) for _ in range(children)]
-        results = evaluator.run(cell, [sizes for _, sizes in batch], GATED)
+        results = evaluator.run(cell, [sizes for _, sizes in batch], spec.gated)
         improved = False
         for (vector, sizes), result in zip(batch, results):
-            candidate = (score(cell, sizes, result), vector, sizes, result)
+            candidate = (score(cell, sizes, result, spec), vector, sizes, result)
             if candidate[0] < best[0]:
                 best = candidate
                 improved = True
@@ -509,10 +663,21 @@ def search(cell, evaluator, rng, samples, generations, children):
 COMMAND = ".venv-hdl/bin/python study/size_shifters.py"
 BAND_NAMES = {"pl": "VDDL pmos", "n": "nmos", "ph": "VDD pmos"}
 FIELDS = ("swing_pct", "high_pct", "low_pct", "rise_ps", "fall_ps", "skew_ps", "energy_vdd_fj", "energy_vddl_fj")
+BENCH_TEXT = (
+    "In the testbench, A is driven by two VDDL inverters from an ideal 100 MHz pulse (50 ps edges), "
+    "and X is loaded by a stand-in for `hop_clkinvl_2` (a VDDL inverter, nmos 2 x 0.50/0.13, pmos 2 x 0.82/0.13) and 2 fF. "
+    f"Each run lasts {CYCLES} cycles, and the first cycle is not measured. "
+    "The swing is the worse of the high and the low level of X, taken just before each input edge, in % of VDD. "
+    "Delays run from A at VDDL/2 to X at VDD/2, and each is the worst over the measured edges. "
+    "The skew is the rising minus the falling delay. Energy per cycle is drawn from the cell's own VDD and VDDL pins. "
+    "The transient runs with a 20 ps maximum step, and `tests/test_sizing.py` holds the bench's delays and energy "
+    "to a hand calculation on a switch-and-capacitor cell within 3 %."
+)
 
 
 def commit():
-    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    done = subprocess.run(["git", "describe", "--always", "--dirty=, with uncommitted changes"], cwd=ROOT,
+                          capture_output=True, text=True)
     return done.stdout.strip() if done.returncode == 0 else "none (the repository had no commit)"
 
 
@@ -522,40 +687,31 @@ def number(value, digits=0):
     return f"{value:.{digits}f}"
 
 
-def write_csv(path, finals):
+def passes(result, point, spec):
+    return result is not None and full_swing(result, spec.swing_bound(point))
+
+
+def write_csv(path, finals, spec, command):
     with open(path, "w", newline="") as stream:
-        stream.write(f"# generated by study/size_shifters.py, do not edit\n# command: {COMMAND}\n")
+        stream.write(f"# generated by study/size_shifters.py, do not edit\n# command: {command}\n")
         writer = csv.writer(stream)
         writer.writerow(["cell", "point", "corner", "vdd", "vddl", "gated", *FIELDS, "full_swing"])
         for cell, (_, results) in finals.items():
             for point, result in results.items():
                 values = [""] * len(FIELDS) if result is None else [f"{result[field]:.2f}" for field in FIELDS]
-                passed = result is not None and full_swing(result)
-                writer.writerow([cell.name, point.name, point.corner, point.vdd, point.vddl, int(point.gated), *values, int(passed)])
+                writer.writerow([cell.name, point.name, point.corner, point.vdd, point.vddl, int(point.gated), *values,
+                                 int(passes(result, point, spec))])
 
 
-def write_markdown(path, finals, facts):
-    lines = [
-        "# Shifter sizing",
-        "",
-        f"This file is generated by `study/size_shifters.py`, do not edit. It was made with `{COMMAND}` from the repository root, at commit {facts['commit']}.",
-        "",
-        "Both shifters were sized on the schematic netlist written by `hoplib/shifter.py`. "
-        "In the testbench, A is driven by two VDDL inverters from an ideal 100 MHz pulse (50 ps edges), "
-        "and X is loaded by a stand-in for `hop_clkinvl_2` (a VDDL inverter, nmos 2 x 0.50/0.13, pmos 2 x 0.82/0.13) and 2 fF. "
-        f"Each run lasts {CYCLES} cycles, and the first cycle is not measured. "
-        "The swing is the worse of the high and the low level of X, taken just before each input edge, in % of VDD. "
-        "Delays run from A at VDDL/2 to X at VDD/2, and each is the worst over the measured edges. "
-        "The skew is the rising minus the falling delay. Energy per cycle is drawn from the cell's own VDD and VDDL pins. "
-        "The transient runs with a 20 ps maximum step, and `tests/test_sizing.py` holds the bench's delays and energy "
-        "to a hand calculation on a switch-and-capacitor cell within 3 %.",
-        "",
-        "The search scored every candidate at the eight gated points at once. "
-        "At slow and cold, the VDDL 1.2 V point runs with VDDL = VDD = 1.08 V, because VDDL is never above VDD. "
-        f"A candidate passed when X reached {SWING_LIMIT:.0f} % swing at every point and each edge of X crossed VDD/2 within "
+def search_lines(facts, spec):
+    delays = ", ".join(f"{bound:.0f} ps at {corner}, VDD {vdd:.2f} V and VDDL {vddl:.2f} V"
+                       for (corner, vdd, vddl), bound in spec.delay_bounds.items())
+    return [
+        f"The search scored every candidate at the {len(spec.gated)} gated points at once. "
+        f"A candidate passed when X reached the swing of its row at every point and each edge of X crossed VDD/2 within "
         f"{SETTLE_LIMIT_PS / 1000:.1f} ns, half of the half period, to leave room for layout parasitics and mismatch. "
-        f"Among passing candidates, the CMLS was then driven to {DELAY_GOAL:.1f} times its delay targets at VDDL 0.65 V "
-        "(350 ps typ, 700 ps slow and 1200 ps cold, on the worse edge), and both cells were then driven to the least gate area. "
+        f"Among passing candidates, the CMLS was then driven to {DELAY_GOAL:.1f} times its delay bounds on the worse edge "
+        f"({delays}), and both cells were then driven to the least gate area. "
         f"Delay ratios are rounded up to steps of {DELAY_BIN:.3f}, so that area decides between sizings in the same step. "
         "The CLS was scored on full swing and area alone. "
         f"Finger widths and lengths are on a 10 nm grid, the nmos fingers are held to {FINGER_BUDGET['hop_lscls_1']} (CLS) "
@@ -569,15 +725,15 @@ def write_markdown(path, finals, facts):
         f"| Simulations of the final table | {facts['final_simulations']} |",
         f"| Failed simulations | {facts['failed']} |",
         f"| Workers | {facts['workers']} |",
-        *[f"| {cell.name} | {summary['random_passed']} random candidates passed, final score {score_text(summary['score'])} |" for cell, summary in facts["summaries"].items()],
+        *[f"| {cell.name} | {summary['random_passed']} random candidates passed, final score {score_text(summary['score'])} |"
+          for cell, summary in facts["summaries"].items()],
         f"| Wall time | {facts['minutes']:.1f} minutes |",
-        "",
-        "## Sizes",
-        "",
-        "Widths are the total over all fingers, as the kit's device takes them.",
         "",
     ]
 
+
+def size_lines(finals):
+    lines = ["## Sizes", "", "Widths are the total over all fingers, as the kit's device takes them.", ""]
     for cell, (sizes, _) in finals.items():
         bands = cell.bands()
         lines += [f"### {cell.name}", "", "| Device | Band | w (um) | l (um) | ng |", "|---|---|---|---|---|"]
@@ -591,9 +747,11 @@ def write_markdown(path, finals, facts):
         totals = finger_totals(sizes, bands)
         span = max(band_spans(sizes, bands).values())
         lines.append(f"| {cell.name} | {totals['pl']} | {totals['n']} | {totals['ph']} | {span:.2f} | {gate_area(sizes):.2f} |")
-    lines += ["", "The span counts 0.38 um plus the gate length for each finger, without the cell edges.", ""]
+    return lines + ["", "The span counts 0.38 um plus the gate length for each finger, without the cell edges.", ""]
 
-    lines += ["## Results", ""]
+
+def result_lines(finals, spec):
+    lines = ["## Results", ""]
     for cell, (_, results) in finals.items():
         lines += [
             f"### {cell.name}",
@@ -613,25 +771,27 @@ def write_markdown(path, finals, facts):
             )
         lines.append("")
 
-    lines += ["## CMLS against CLS", "", "| Corner | VDDL (V) | Mean delay CLS (ps) | Mean delay CMLS (ps) | Delay ratio | Energy ratio |", "|---|---|---|---|---|---|"]
-    (cls, (_, cls_results)), (cmls, (_, cmls_results)) = finals.items()
+    lines += ["## CMLS against CLS", "", "| Corner | VDD (V) | VDDL (V) | Mean delay CLS (ps) | Mean delay CMLS (ps) | Delay ratio | Energy ratio |",
+              "|---|---|---|---|---|---|---|"]
+    (_, (_, cls_results)), (_, (_, cmls_results)) = finals.items()
     for point in cls_results:
-        if point.vddl not in (0.65, 0.70) or point.vdd == 1.32:
-            continue
-        old, new = cls_results[point], cmls_results[point]
-        if old is None or new is None:
+        old, new = cls_results[point], cmls_results.get(point)
+        if spec.key(point) not in spec.ratio_points or old is None or new is None:
             continue
         old_delay = (old["rise_ps"] + old["fall_ps"]) / 2
         new_delay = (new["rise_ps"] + new["fall_ps"]) / 2
         old_energy = old["energy_vdd_fj"] + old["energy_vddl_fj"]
         new_energy = new["energy_vdd_fj"] + new["energy_vddl_fj"]
-        lines.append(f"| {point.corner} | {point.vddl:.2f} | {number(old_delay)} | {number(new_delay)} | {new_delay / old_delay:.2f} | {new_energy / old_energy:.2f} |")
-    lines.append("")
+        lines.append(f"| {point.corner} | {point.vdd:.2f} | {point.vddl:.2f} | {number(old_delay)} | {number(new_delay)} "
+                     f"| {new_delay / old_delay:.2f} | {new_energy / old_energy:.2f} |")
+    return lines + [""]
 
-    lines += ["## Outcome", ""]
+
+def outcome_lines(finals, spec):
+    lines = ["## Outcome", ""]
     for cell, (_, results) in finals.items():
         gated = {point: result for point, result in results.items() if point.gated}
-        misses = [point.name for point, result in gated.items() if result is None or not full_swing(result)]
+        misses = [point.name for point, result in gated.items() if not passes(result, point, spec)]
         slow = [point.name for point, result in gated.items() if result is not None and worst_delay(result) > SETTLE_LIMIT_PS]
         if misses:
             lines.append(f"{cell.name} misses full swing at {', '.join(misses)}.")
@@ -640,26 +800,51 @@ def write_markdown(path, finals, facts):
         if slow:
             lines.append(f"Its output crosses VDD/2 later than {SETTLE_LIMIT_PS / 1000:.1f} ns at {', '.join(slow)}.")
         if cell.kind == "cmls":
-            for point, result in gated.items():
-                if result is None or point.vddl != 0.65 or point.vdd == 1.32:
+            for point, result in results.items():
+                bound = spec.delay_bound(point)
+                if result is None or bound is None:
                     continue
-                target = DELAY_TARGETS_PS[point.corner]
                 mean = (result["rise_ps"] + result["fall_ps"]) / 2
-                verdict = "meets" if max(mean, worst_delay(result)) <= target else "misses"
+                verdict = "meets" if max(mean, worst_delay(result)) <= bound else "misses"
                 lines.append(
-                    f"At {point.corner} and VDDL 0.65 V it {verdict} its {target:.0f} ps delay target "
+                    f"At {point.corner}, VDD {point.vdd:.2f} V and VDDL {point.vddl:.2f} V it {verdict} its {bound:.0f} ps delay bound "
                     f"with {number(mean)} ps mean and {number(worst_delay(result))} ps on the worse edge."
                 )
             skewed = [
-                f"{point.corner} {point.vddl:.2f} V ({number(result['skew_ps'])} ps)"
+                f"{point.corner} {point.vddl:.2f} V ({number(result['skew_ps'])} ps against {spec.skew_bound(point):.0f})"
                 for point, result in results.items()
-                if result is not None and point.vddl in (0.65, 0.70) and point.vdd != 1.32 and abs(result["skew_ps"]) > 50
+                if result is not None and spec.skew_bound(point) is not None and abs(result["skew_ps"]) > spec.skew_bound(point)
             ]
             if skewed:
-                lines.append(f"Its skew magnitude is above 50 ps at {', '.join(skewed)}.")
+                lines.append(f"Its skew magnitude is above its bound at {', '.join(skewed)}.")
         lines.append("")
+    return lines
+
+
+def write_markdown(path, finals, facts, spec):
+    if facts["search"]:
+        title, made = "Shifter sizing", f"`{COMMAND}`"
+        method = "Both shifters were sized on the schematic netlist written by `hoplib/shifter.py`. "
+    else:
+        title, made = "Committed shifters at the sizing points", f"`{COMMAND} --committed`"
+        method = ("The committed schematic netlists in `views/spice` were simulated, without a search, "
+                  f"at the {len(spec.gated)} gated and {len(spec.printed)} printed points of the sizing search. ")
+    lines = [
+        f"# {title}",
+        "",
+        f"This file is generated by `study/size_shifters.py`, do not edit. It was made with {made} from the repository root, at commit {facts['commit']}.",
+        "",
+        method + "The points and bounds are read from the locked specification. " + BENCH_TEXT,
+        "",
+    ]
+    if facts["search"]:
+        lines += search_lines(facts, spec)
+    else:
+        lines += [f"{facts['final_simulations']} simulations on {facts['workers']} workers took {facts['minutes']:.1f} minutes, "
+                  f"and {facts['failed']} failed.", ""]
+    lines += size_lines(finals) + result_lines(finals, spec) + outcome_lines(finals, spec)
     if facts["failures"]:
-        lines += ["", "Simulations that failed in the search:", ""]
+        lines += ["", "Simulations that failed:", ""]
         lines += [f"- {failure}" for failure in facts["failures"][:20]]
     lines.append("")
     Path(path).write_text("\n".join(lines))
@@ -670,13 +855,24 @@ def score_text(score):
     if tier == 2:
         return f"short of the pass rules by {value:.3f}"
     if tier == 1:
-        return f"CMLS delay at {value:.3f} of its targets, gate area {area:.3f} um2"
+        return f"CMLS delay at {value:.3f} of its bounds, gate area {area:.3f} um2"
     return f"gate area {area:.3f} um2"
 
 
 def sizes_literal(sizes):
     rows = [f'    "{device}": ({width:.2f}, {length:.2f}, {fingers}),' for device, (width, length, fingers) in sizes.items()]
     return "\n".join(["SIZES = {", *rows, "}"])
+
+
+def committed_sizes(cell):
+    """Return the committed netlist of a shifter and its sizes as {device: (w_total, l, ng)}."""
+    from hoplib import spice
+    path = ROOT / "views" / "spice" / f"{cell.name}.spice"
+    schematic = spice.read(path, cell.name)
+    if set(schematic.devices) != set(cell.devices()):
+        raise SpecificationError(f"{path}: devices {sorted(schematic.devices)} are not those of the {cell.kind} table")
+    sizes = {name: (device.w, device.l, device.ng) for name, device in schematic.devices.items()}
+    return path.read_text(), sizes
 
 
 def main():
@@ -686,27 +882,42 @@ def main():
     parser.add_argument("--generations", type=int, default=90)
     parser.add_argument("--children", type=int, default=6)
     parser.add_argument("--workers", type=int, default=max(1, min(6, (os.cpu_count() or 3) - 2)))
+    parser.add_argument("--committed", action="store_true", help="simulate the committed netlists at every point, without a search")
+    parser.add_argument("--limits", type=Path, default=LIMITS, help="the locked specification")
+    parser.add_argument("--out", type=Path, default=ROOT / "results", help="folder for the tables")
     args = parser.parse_args()
 
-    sys.path.insert(0, str(ROOT))
+    try:
+        spec = read_specification(args.limits)
+    except SpecificationError as error:
+        sys.exit(f"error: {error}")
+    print(f"{len(spec.gated)} gated and {len(spec.printed)} printed points from {args.limits}", flush=True)
     RUNS.mkdir(parents=True, exist_ok=True)
     start = time.time()
     with multiprocessing.Pool(args.workers) as pool:
         evaluator = Evaluator(pool)
-        best, summaries = {}, {}
-        for cell in CELLS:
-            rng = random.Random(f"{args.seed}:{cell.name}")
-            best[cell], summaries[cell] = search(cell, evaluator, rng, args.samples, args.generations, args.children)
-        search_simulations = evaluator.simulations
+        finals, summaries = {}, {}
+        if args.committed:
+            for cell in CELLS:
+                text, sizes = committed_sizes(cell)
+                print(f"{cell.name}: simulating the committed netlist", flush=True)
+                finals[cell] = (sizes, evaluator.run_text(cell, text, spec.gated + spec.printed))
+            search_simulations = 0
+        else:
+            best = {}
+            for cell in CELLS:
+                rng = random.Random(f"{args.seed}:{cell.name}")
+                best[cell], summaries[cell] = search(cell, evaluator, rng, args.samples, args.generations, args.children, spec)
+            search_simulations = evaluator.simulations
 
-        # Simulate the chosen sizes at every point
-        finals = {}
-        for cell in CELLS:
-            results = evaluator.run(cell, [best[cell]], GATED + PRINTED)[0]
-            finals[cell] = (best[cell], results)
-            print(f"{cell.name}:\n{sizes_literal(best[cell])}", flush=True)
+            # Simulate the chosen sizes at every point
+            for cell in CELLS:
+                results = evaluator.run(cell, [best[cell]], spec.gated + spec.printed)[0]
+                finals[cell] = (best[cell], results)
+                print(f"{cell.name}:\n{sizes_literal(best[cell])}", flush=True)
 
     facts = {
+        "search": not args.committed,
         "commit": commit(),
         "seed": args.seed,
         "samples": args.samples,
@@ -720,10 +931,12 @@ def main():
         "minutes": (time.time() - start) / 60,
         "summaries": summaries,
     }
-    (ROOT / "results").mkdir(exist_ok=True)
-    write_csv(ROOT / "results" / "sizing.csv", finals)
-    write_markdown(ROOT / "results" / "sizing.md", finals, facts)
-    print(f"wrote results/sizing.md and results/sizing.csv after {facts['minutes']:.1f} minutes", flush=True)
+    stem = "committed_points" if args.committed else "sizing"
+    command = f"{COMMAND} --committed" if args.committed else COMMAND
+    args.out.mkdir(parents=True, exist_ok=True)
+    write_csv(args.out / f"{stem}.csv", finals, spec, command)
+    write_markdown(args.out / f"{stem}.md", finals, facts, spec)
+    print(f"wrote {stem}.md and {stem}.csv in {args.out} after {facts['minutes']:.1f} minutes", flush=True)
 
 
 if __name__ == "__main__":

@@ -28,6 +28,9 @@ BANDS = {
     "n": (1.75, 2.93),
     "ph": (3.55, 4.73),
 }
+# Widest finger on the 10 nm grid that the generator draws in each band. A pmos takes less than its
+# band, because the Metal1 over its contacts must keep M1.b from the rail beside the band.
+FINGER_LIMIT = {"pl": 0.73, "n": 1.18, "ph": 1.11}
 BAND_SUPPLY = {"pl": "VDDL", "n": "VSS", "ph": "VDD"}
 BAND_DEVICE = {"pl": "sg13_lv_pmos", "n": "sg13_lv_nmos", "ph": "sg13_lv_pmos"}
 

@@ -1,6 +1,7 @@
 # Tests of the shifter sizing measurements
 
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -12,8 +13,12 @@ sys.path.insert(0, str(ROOT / "study"))
 
 import size_shifters as sizing  # noqa: E402
 
-VDD = 1.2
-VDDL = 0.65
+CASES = ROOT / "tests" / "cases"
+SPEC = sizing.read_specification()
+TYP = next(point for point in SPEC.gated if point.corner == "typ" and point.vdd == 1.2 and point.vddl == 0.65)
+LIMIT = SPEC.swing_bound(TYP)
+VDD = TYP.vdd
+VDDL = TYP.vddl
 RAMP = 20e-12
 
 
@@ -59,21 +64,23 @@ def test_full_swing_and_delays_of_a_clean_output():
     assert result["rise_ps"] == pytest.approx(200.0, abs=0.5)
     assert result["fall_ps"] == pytest.approx(300.0, abs=0.5)
     assert result["skew_ps"] == pytest.approx(-100.0, abs=1.0)
-    assert sizing.full_swing(result)
+    assert sizing.full_swing(result, LIMIT)
 
 
-@pytest.mark.parametrize("high_fraction, passes", [(0.901, True), (0.899, False)])
-def test_swing_limit_on_the_high_side(high_fraction, passes):
+@pytest.mark.parametrize("step, passes", [(0.001, True), (-0.001, False)])
+def test_swing_limit_on_the_high_side(step, passes):
+    high_fraction = LIMIT / 100 + step
     result = sizing.measure(waveforms([200e-12] * EDGES, [200e-12] * EDGES, high=high_fraction * VDD), VDD, VDDL)
     assert result["high_pct"] == pytest.approx(100 * high_fraction, abs=0.01)
-    assert sizing.full_swing(result) is passes
+    assert sizing.full_swing(result, LIMIT) is passes
 
 
-@pytest.mark.parametrize("low_fraction, passes", [(0.099, True), (0.101, False)])
-def test_swing_limit_on_the_low_side(low_fraction, passes):
+@pytest.mark.parametrize("step, passes", [(-0.001, True), (0.001, False)])
+def test_swing_limit_on_the_low_side(step, passes):
+    low_fraction = 1 - LIMIT / 100 + step
     result = sizing.measure(waveforms([200e-12] * EDGES, [200e-12] * EDGES, low=low_fraction * VDD), VDD, VDDL)
     assert result["low_pct"] == pytest.approx(100 * (1 - low_fraction), abs=0.01)
-    assert sizing.full_swing(result) is passes
+    assert sizing.full_swing(result, LIMIT) is passes
 
 
 @pytest.mark.parametrize("high_fraction, low_fraction", [(0.93, 0.04), (0.96, 0.07)])
@@ -115,7 +122,7 @@ def test_missing_output_edge_reads_as_no_switch():
     waves["v(x)"] = np.full_like(waves["time"], VDD)
     result = sizing.measure(waves, VDD, VDDL)
     assert math.isinf(result["rise_ps"]) and math.isinf(result["fall_ps"])
-    assert not sizing.full_swing(result)
+    assert not sizing.full_swing(result, LIMIT)
 
 
 def test_energy_per_cycle_of_a_constant_current():
@@ -173,8 +180,7 @@ def test_bench_against_hand_calculation(tmp_path):
     # Run the real bench on a switch-and-capacitor cell whose delays and energy follow from R and C
     print("simulating the ideal shifter in the sizing bench")
     dut = (ROOT / "tests" / "cases" / "ideal_shifter.spice").read_text()
-    point = sizing.Point("typ", VDD, VDDL)
-    result = sizing.simulate(dut, "hop_ideal", point, tmp_path)
+    result = sizing.simulate(dut, "hop_ideal", TYP, tmp_path)
 
     capacitance = 0.5e-12
     rise = 600 * capacitance * math.log(2) * 1e12
@@ -187,10 +193,112 @@ def test_bench_against_hand_calculation(tmp_path):
     assert result["skew_ps"] == pytest.approx(rise - fall, rel=0.05)
     assert result["energy_vdd_fj"] == pytest.approx(energy, rel=0.03)
     assert abs(result["energy_vddl_fj"]) < 0.01
-    assert sizing.full_swing(result)
+    assert sizing.full_swing(result, LIMIT)
 
 
 def test_bench_with_a_broken_cell_fails(tmp_path):
     dut = ".subckt hop_broken A X VDD VDDL VSS\nXmn X A VSS VSS no_such_device w=1u l=0.13u\n.ends\n"
     with pytest.raises(sizing.SimulationError):
-        sizing.simulate(dut, "hop_broken", sizing.Point("typ", VDD, VDDL), tmp_path)
+        sizing.simulate(dut, "hop_broken", TYP, tmp_path)
+
+
+# Reading the locked specification
+
+def test_points_and_bounds_of_the_locked_file():
+    print("reading the gated points from the locked specification")
+    gated = {SPEC.key(point) for point in SPEC.gated}
+    assert ("cold", 1.32, 0.65) in gated and ("cold", 1.32, 1.2) in gated
+    assert ("slow", 1.08, 1.2) in gated and ("typ", 1.32, 0.65) in gated
+    assert SPEC.delay_bounds == {("typ", 1.2, 0.65): 350, ("slow", 1.08, 0.65): 700,
+                                 ("cold", 1.08, 0.65): 1200, ("cold", 1.32, 0.65): 1200}
+    cold = next(point for point in SPEC.gated if point.corner == "cold")
+    assert (cold.process, cold.temp) == ("ss", -40)
+
+
+def test_row_ends_are_gated_and_the_rest_printed():
+    spec = sizing.read_specification(CASES / "sizing_limits.toml")
+    assert sorted(spec.key(point) for point in spec.gated) == [
+        ("cold", 1.08, 0.65), ("cold", 1.08, 1.2), ("cold", 1.32, 0.65),
+        ("typ", 1.2, 0.65), ("typ", 1.2, 1.2), ("typ", 1.32, 0.65), ("typ", 1.32, 1.2)]
+    assert sorted(spec.key(point) for point in spec.printed) == [("cold", 1.08, 0.8), ("typ", 1.2, 0.8)]
+    assert spec.skew_bound(spec.printed[0]) == 50
+
+
+def swapped(tmp_path, first, second):
+    """Write the small specification with the bounds of two rows exchanged."""
+    blocks = (CASES / "sizing_limits.toml").read_text().split("[[spec]]")
+    index = {block.split('"')[1]: number for number, block in enumerate(blocks) if block.startswith('\nname = "')}
+    bound = re.compile(r"^(min|max) = (.+)$", re.MULTILINE)
+    one, two = blocks[index[first]], blocks[index[second]]
+    blocks[index[first]] = bound.sub(bound.search(two).group(0), one)
+    blocks[index[second]] = bound.sub(bound.search(one).group(0), two)
+    path = tmp_path / "limits.toml"
+    path.write_text("[[spec]]".join(blocks))
+    return path
+
+
+@pytest.mark.parametrize("order", ["as written", "swapped"])
+def test_strictest_delay_bound_wins_in_either_order(tmp_path, order):
+    path = CASES / "sizing_limits.toml" if order == "as written" else swapped(tmp_path, "cmls_delay_typ", "cmls_delay_slow")
+    assert sizing.read_specification(path).delay_bounds[("typ", 1.2, 0.65)] == 300
+
+
+@pytest.mark.parametrize("order", ["as written", "swapped"])
+def test_strictest_swing_bound_wins_in_either_order(tmp_path, order):
+    path = CASES / "sizing_limits.toml" if order == "as written" else swapped(tmp_path, "cls_swing", "cmls_swing")
+    spec = sizing.read_specification(path)
+    assert spec.swing_bounds[("typ", 1.2, 0.65)] == 95
+    assert spec.swing_bounds[("typ", 1.32, 0.65)] == 90
+
+
+def full_results(spec, delays=None):
+    delays = delays or {}
+    return {point: {"swing_pct": 100.0, "rise_ps": delays.get(spec.key(point), 100.0), "fall_ps": 10.0} for point in spec.gated}
+
+
+@pytest.mark.parametrize("worst", [("typ", 1.2, 0.65), ("cold", 1.32, 0.65)])
+def test_delay_ratio_is_the_worst_point(worst):
+    other = ("cold", 1.32, 0.65) if worst[0] == "typ" else ("typ", 1.2, 0.65)
+    delays = {worst: 0.9 * SPEC.delay_bounds[worst], other: 0.6 * SPEC.delay_bounds[other]}
+    assert sizing.delay_ratio(full_results(SPEC, delays), SPEC) == pytest.approx(0.9)
+
+
+@pytest.mark.parametrize("step, tier", [(0.002, 1), (-0.002, 0)])
+def test_delay_goal_just_past_and_inside(step, tier):
+    cell = sizing.Cell("hop_lscmls_1", "cmls")
+    sizes = {device: (0.15, 0.13, 1) for device in ("mn1", "mn2")}
+    key = ("cold", 1.32, 0.65)
+    results = full_results(SPEC, {key: (sizing.DELAY_GOAL + step) * SPEC.delay_bounds[key]})
+    assert sizing.score(cell, sizes, results, SPEC)[0] == tier
+
+
+BROKEN = [
+    ("missing row", 'name = "cmls_delay_cold"\n', 'name = "cmls_delay_frozen"\n'),
+    ("missing swing row", 'name = "cmls_swing_cold_high_vdd"', 'name = "cmls_swing_icy"'),
+    ("text bound", "max = 1200", 'max = "slow"'),
+    ("no bound", "max = 1100\n", ""),
+    ("wrong figure", 'figure = "chain.cmls_skew_ps"', 'figure = "chain.cls_skew_ps"'),
+    ("corner without vddl", "params = {vddl = 0.65}", "params = {}"),
+    ("unknown process", 'process = "ss"', 'process = "nokit"'),
+    ("unknown corner", 'corners = ["cold"]\n\n[[spec]]\nname = "cmls_delay_cold_high_vdd"',
+     'corners = ["frozen"]\n\n[[spec]]\nname = "cmls_delay_cold_high_vdd"'),
+    ("held at a temperature", "at = {vddl = 0.65}\ncorners = [\"typ\"]\n\n[[spec]]\nname = \"cmls_delay_slow\"",
+     "at = {vddl = 0.65, temp = 25}\ncorners = [\"typ\"]\n\n[[spec]]\nname = \"cmls_delay_slow\""),
+    ("delay bound off the gated points", "max = 1100\nat = {vdd = 1.32", "max = 1100\nat = {vdd = 1.26"),
+    ("garbled toml", "[[spec]]\nname = \"cmls_skew\"", "[[spec\nname = \"cmls_skew\""),
+]
+
+
+@pytest.mark.parametrize("old, new", [case[1:] for case in BROKEN], ids=[case[0] for case in BROKEN])
+def test_broken_specification_fails(tmp_path, old, new):
+    text = (CASES / "sizing_limits.toml").read_text()
+    assert old in text
+    path = tmp_path / "limits.toml"
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(sizing.SpecificationError):
+        sizing.read_specification(path)
+
+
+def test_missing_specification_fails(tmp_path):
+    with pytest.raises(sizing.SpecificationError, match="missing"):
+        sizing.read_specification(tmp_path / "hop.limits.toml")

@@ -2,6 +2,9 @@
 
 import pytest
 
+from conftest import CASES
+from hoplib import layout
+from hoplib.errors import StickError
 from hoplib.layout import pcell_extents
 from tech import template as T
 from tech.rules import RULES
@@ -56,3 +59,32 @@ def test_widest_pcells_stay_inside(band):
 def test_a_finger_one_step_wider_pokes_out(band):
     within, found = inside(band, round(WIDEST[band][1] + 0.01, 2))
     assert not within, found
+
+
+FINGER_DEVICES = {"pl": ("VDDL", "sg13_lv_pmos"), "n": ("VSS", "sg13_lv_nmos"), "ph": ("VDD", "sg13_lv_pmos")}
+
+
+def build_finger(tmp_path, band, width):
+    supply, model = FINGER_DEVICES[band]
+    netlist = tmp_path / "finger.spice"
+    netlist.write_text("\n".join([
+        "* one finger for the band limit tests",
+        "*.PININFO A:I Y:O VDD:B VDDL:B VSS:B",
+        ".subckt hop_finger A Y VDD VDDL VSS",
+        f"Xm1 Y A {supply} {supply} {model} w={width}u l=0.13u ng=1 m=1",
+        ".ends",
+        "",
+    ]))
+    return layout.generate(CASES / f"finger_{band}.txt", netlist, tmp_path / "finger.gds")
+
+
+@pytest.mark.parametrize("band", sorted(T.FINGER_LIMIT))
+def test_the_finger_limit_builds(tmp_path, band):
+    print(f"building a {T.FINGER_LIMIT[band]} um finger in band {band}")
+    assert build_finger(tmp_path, band, T.FINGER_LIMIT[band]).cell("hop_finger") is not None
+
+
+@pytest.mark.parametrize("band", sorted(T.FINGER_LIMIT))
+def test_a_finger_one_step_past_the_limit_is_refused(tmp_path, band):
+    with pytest.raises(StickError, match=f"finger_{band}.txt:4:"):
+        build_finger(tmp_path, band, round(T.FINGER_LIMIT[band] + 0.01, 2))

@@ -7,8 +7,10 @@ Every row carries both supplies. VDD, the row's own supply, runs on the Metal1 r
 | Supply | Net | Layer | Range |
 |---|---|---|---|
 | Row supply | VDD | Metal1 rails | 1.08 to 1.32 V |
-| Lane supply | VDDL | Metal3 strap | 0.65 to 1.2 V, never above VDD |
+| Lane supply | VDDL | Metal3 strap | 0.65 to 1.2 V |
 | Ground | VSS | Metal1 rails | |
+
+The two supplies come from separate regulators, so VDDL can be above VDD. At the slow and cold corners VDD is 1.08 V while VDDL still runs up to 1.2 V, and no cell may rely on VDDL being at most VDD.
 
 The cells built so far are listed below. Every row cell also has the pins VDD, VSS and VDDL, because every cell carries the rails and the strap.
 
@@ -18,27 +20,27 @@ The cells built so far are listed below. Every row cell also has the pins VDD, V
 | hop_lscls_1 | X = A, conventional cross-coupled level shifter (CLS) | A (VDDL), X (VDD) |
 | hop_lscmls_1 | X = A, contention-mitigated level shifter (CMLS) | A (VDDL), X (VDD) |
 
-The CLS and the CMLS share one input stage and one output stage (`hoplib/shifter.py`), so they differ only in their core. The CMLS adds a series pmos between each cross-coupled pmos and its internal node, gated by the same input as the nmos below that node. Fill and tie cells, a VDDL clock inverter (hop_clkinvl_2) and an X8 clock buffer (hop_clkbuf_8) will complete the first release. The second release adds a bypass-enabled shifter, a level-shifting latch, a level-shifting clock gate and a glitch-free clock mux, and the third a clock-crossing block built from them.
+The CLS and the CMLS share one input stage and one output stage (`hoplib/shifter.py`), so they differ only in their core. The CMLS adds a series pmos between each cross-coupled pmos and its internal node, gated by the same input as the nmos below that node. Fill and tie cells, a VDDL clock inverter (hop_clkinvl_2) and an X8 clock buffer (hop_clkbuf_8) will complete the first release. The second release adds a bypass-enabled shifter, a level-shifting latch, a level-shifting clock gate, a glitch-free clock mux, a level-shifting synchroniser and a plain clock gate, and the third a clock-crossing block built from them.
 
 ## Setup
 
-You need Python 3.11 and the PDK at `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT` defaults to `/opt/pdk`). The following tools must be on your PATH: ngspice, magic, netgen, klayout and `signoff`.
+On a fresh clone, these two commands set up, build and test everything:
 
-The project uses two virtual environments in the repository root.
+```sh
+make
+make test
+```
+
+You need Python 3.11 as `python3.11` and the PDK at `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT` defaults to `/opt/pdk`). The following tools must be on your PATH: ngspice, magic, netgen, klayout and `signoff`.
+
+The project uses two virtual environments in the repository root, and `make` builds both of them the first time it needs them. It installs them again whenever their requirements file changes, and records what it installed in `installed.txt` inside each environment.
 
 | Environment | Packages | Used by |
 |---|---|---|
 | `.venv` | klayout, numpy, psutil and pytest, from `requirements.txt` | layout generator, LEF writer, unit tests |
 | `.venv-hdl` | hdl21 and ihp-hdl21, from `requirements-hdl.txt` | cell schematics, shifter sizing study |
 
-To build them yourself:
-
-```sh
-python3.11 -m venv .venv && .venv/bin/pip install -r requirements.txt
-python3.11 -m venv .venv-hdl && .venv-hdl/bin/pip install -r requirements-hdl.txt
-```
-
-`.ci/run` does all of this for you. It installs the apt packages it calls (make, patch and rsync) where they are missing, checks that the tools are on the PATH, builds both environments, runs `make test` and then prints the pending list.
+`.ci/run` installs the apt packages it calls (make, patch and rsync) where they are missing, checks that the tools are on the PATH, runs `make test` and then prints the pending list.
 
 Hdl21 7.0 and ihp-hdl21 7.0 install from the package registry and are used for every schematic. The jinja2 templates that were planned in case Hdl21 could not be installed are therefore not part of the project.
 
@@ -49,8 +51,9 @@ You build the library with `make` and test it with `make test`, both from the re
 | Command | What it does |
 |---|---|
 | `make` | writes the schematic netlists to `build/views/spice`, the layouts to `build/gds` and the LEF abstracts to `build/views/lef` |
-| `make test` | builds the library, runs the unit tests (pytest) and then `signoff run signoff/hop.toml`, printing the time of each stage |
-| `make unit` | runs the unit tests only |
+| `make test` | builds the environments and the library, runs the unit tests (pytest) and then `signoff run signoff/hop.toml`, printing the time of each stage |
+| `make unit` | runs the unit tests only, naming each test as it runs |
+| `make environments` | builds `.venv` and `.venv-hdl` only |
 | `make signoff` | builds the library and runs `signoff run signoff/hop.toml` |
 | `make views` | builds the library and copies the built SPICE and LEF views over the committed ones in `views/` |
 | `make routes` | builds the library and copies the routes just used over the committed ones in `cells/NAME/routes.txt` |
@@ -81,7 +84,9 @@ To add a cell to the build, you add its name to `CELLS` in the Makefile (a tap o
 
 ### Schematic
 
-`schematic.py` builds an Hdl21 module from the kit's devices through ihp-hdl21 and writes it with `hoplib/netlist.py`. The netlist holds one subcircuit, a title line that names its generator, and a `*.PININFO` line that gives each port's direction (for example `A:I X:O VDD:B VDDL:B VSS:B`). The LEF writer takes the pin directions from that line. Device sizes are written in the schematic only, as total width, length and number of fingers, so a sizing change touches one file. The shifters take theirs from the sizing study `study/size_shifters.py`, whose result is `results/sizing.md`.
+`schematic.py` builds an Hdl21 module from the kit's devices through ihp-hdl21 and writes it with `hoplib/netlist.py`. The netlist holds one subcircuit, a title line that names its generator, and a `*.PININFO` line that gives each port's direction (for example `A:I X:O VDD:B VDDL:B VSS:B`). The LEF writer takes the pin directions from that line. Device sizes are written in the schematic only, as total width, length and number of fingers, so a sizing change touches one file. The shifters take theirs from the sizing study `study/size_shifters.py`, whose result is `results/sizing.md`. The study reads its corners, points and bounds from the locked specification, gates the ends of each swing row's VDDL range and prints the points between them. Run with `--committed`, it simulates the committed shifter netlists at the same points without a search and writes `results/committed_points.md`.
+
+The two shifters are built from the kit's devices by their model names, `sg13_lv_nmos` and `sg13_lv_pmos`, so the order in which ihp-hdl21 lists its devices does not matter. `tests/test_netlists.py` checks the written netlists for that, and checks that the CLS and the CMLS hold the same input and output stage devices with the same connections.
 
 ### Stick diagram
 
@@ -196,4 +201,4 @@ error: tests/cases/wrongnet.txt:5:6: contact VDD is neither drain (Y) nor source
 
 ## Run time
 
-`make test` prints the time of each of its stages (build, unit tests and signoff) as it finishes, and `.ci/run` adds the time taken to build the environments and the total. The stage times of the last CI run are listed in results/runtime.md.
+`make test` prints the time of each of its stages (environments, build, unit tests and signoff) as it finishes, and `.ci/run` adds the total. The stage times of the last CI run are listed in results/runtime.md.

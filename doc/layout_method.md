@@ -7,6 +7,6 @@ The library's plan ("hop: a dual-supply clock-crossing cell library for SG13G2",
 3. Routing. The stick no longer has to draw the wiring. It places devices, joins gates through the gaps between bands with poly, and may add straps of its own. An in-cell router then connects every net on Metal1 and Metal2, on a grid of the stick's columns, the Metal2 tracks (x = 0.24 + 0.48 k) and fixed levels between and inside the bands. It is a negotiated-congestion router (history and present costs on contested places, rip-up and reroute of the contested nets, a fixed seed). It chooses gate contacts in the gaps or beside narrow devices, reaches rails and the VDDL strap (through Via2), and places each signal pin where its Metal1 covers a crossing of a Metal1 track and a Metal2 track. After routing, the generator fills same-net notches, grows pieces to the least metal area, and refuses the layout if any spacing, area or connection rule it knows is broken; where a notch or small piece cannot be fixed it routes again with those places priced higher.
 4. Well ties and supplies. A VDD contact of a VDD pmos is drawn straight up to the VDD rail, a VDDL contact of a VDDL pmos gets a Via1/Via2 stack onto the Metal3 strap, and nmos VSS contacts are routed to the VSS rail by the router (optionally straight down on Metal1). The transmission gate's gates (VDDL on the nmos, VSS on the pmos) are routed like any other net.
 5. Tap cell. Over each NWell the tap keeps only a 0.31 um pSD strip along the row edge (pSD.a), so that no two pSD bands of neighbouring rows touch at a corner alone, and cuts the rest of the band where its n+ ties sit.
-6. Finger limits. A pmos contact strip must keep 0.18 um from each rail (M1.b), so a VDDL pmos finger is in practice at most 0.74 um, not the 0.82 um of the template's active band. The sizing search uses that limit.
+6. Finger limits. A pmos contact strip must keep 0.18 um from each rail (M1.b), so a pmos finger is narrower than the template's active band. The limits are given in the row template document, section "Active bands", and the sizing search uses them.
 7. Result. The shifters come out at 18 sites (CLS) and 22 sites (CMLS), against the area goals of 12 and 14 sites, which stay on the pending list. Routing from scratch takes 8 s for the CLS and about 4 minutes for the CMLS on one core (results/runtime.md).
 8. Committed routes. After the review of this change, the router's result is committed with each cell as a generated file, `cells/NAME/routes.txt`, with a digest of the stick, the netlist and the generator. The build draws from it where the digest matches and routes again only where it does not, so CI does not route at all while the routes are current.

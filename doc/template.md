@@ -47,7 +47,7 @@ Rows alternate R0 and MX. Two rows that share a VSS rail also share one VDDL NWe
 
 The SG13_dev PCells draw their own poly end cap 0.18 past Activ, and a pmos also gets its own NWell 0.31 and pSD 0.30 past Activ. The bands stop where they do so that all three stay inside the cell. For the widest finger, the NWell that the PCell draws covers exactly the template's NWell of its band. Gates of two mirrored rows never meet across a shared rail, and a lone cell has no well or implant notch. The nmos band keeps 0.31 from both NWells (NW.d).
 
-The Metal1 over the contacts of a pmos must also keep 0.18 from the rail beside its band (M1.b). In practice this holds a VDDL pmos finger to 0.72 and a VDD pmos finger with a signal contact to 1.10, as found by building single-device cells: a VDDL pmos of 0.72 builds and one of 0.74 is refused, a VDD pmos of 1.10 builds and one of 1.12 is refused. The generator refuses a wider finger with the file, line and column of its gate. The sizing search (`study/size_shifters.py`) uses the same two limits.
+The Metal1 over the contacts of a pmos must also keep 0.18 from the rail beside its band (M1.b), so a pmos finger is narrower than its band. The widest finger that the generator draws on the 10 nm grid is 0.73 in the VDDL pmos band, 1.18 in the nmos band and 1.11 in the VDD pmos band. These limits are `FINGER_LIMIT` in `tech/template.py`, and the sizing search (`study/size_shifters.py`) takes them from there. `tests/test_template.py` builds a single-device cell at each limit and one 0.01 wider, which the generator refuses with the file, line and column of its gate. The cells at the limits were also run through the kit's maximal KLayout deck, which reported only LU.a, because a lone cell has no tap.
 
 ## Routing tracks
 
