@@ -215,8 +215,11 @@ def test_points_and_bounds_of_the_locked_file():
     assert (cold.process, cold.temp) == ("ss", -40)
 
 
-def test_row_ends_are_gated_and_the_rest_printed():
-    spec = sizing.read_specification(CASES / "sizing_limits.toml")
+@pytest.mark.parametrize("order", ["[0.65, 0.8, 1.2]", "[1.2, 0.65, 0.8]"])
+def test_row_ends_are_gated_and_the_rest_printed(tmp_path, order):
+    path = tmp_path / "limits.toml"
+    path.write_text((CASES / "sizing_limits.toml").read_text().replace("[0.65, 0.8, 1.2]", order))
+    spec = sizing.read_specification(path)
     assert sorted(spec.key(point) for point in spec.gated) == [
         ("cold", 1.08, 0.65), ("cold", 1.08, 1.2), ("cold", 1.32, 0.65),
         ("typ", 1.2, 0.65), ("typ", 1.2, 1.2), ("typ", 1.32, 0.65), ("typ", 1.32, 1.2)]
