@@ -27,16 +27,12 @@ environments: $(VENV) $(VENV_HDL)
 
 # Python environments, installed again when their requirements change
 $(VENV): requirements.txt
-	@command -v $(PYTHON311) >/dev/null || { echo "error: $(PYTHON311) is not on PATH" >&2; exit 1; }
-	@[ -x .venv/bin/python ] || $(PYTHON311) -m venv .venv
-	.venv/bin/pip install -q -r requirements.txt
-	.venv/bin/pip freeze > $@
-
 $(VENV_HDL): requirements-hdl.txt
+$(VENV) $(VENV_HDL):
 	@command -v $(PYTHON311) >/dev/null || { echo "error: $(PYTHON311) is not on PATH" >&2; exit 1; }
-	@[ -x .venv-hdl/bin/python ] || $(PYTHON311) -m venv .venv-hdl
-	.venv-hdl/bin/pip install -q -r requirements-hdl.txt
-	.venv-hdl/bin/pip freeze > $@
+	@[ -x $(@D)/bin/python ] || $(PYTHON311) -m venv $(@D)
+	$(@D)/bin/pip install -q -r $<
+	$(@D)/bin/pip freeze > $@
 
 # Schematics
 build/views/spice/%.spice: cells/%/schematic.py hoplib/shifter.py hoplib/netlist.py $(VENV_HDL)

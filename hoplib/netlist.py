@@ -2,6 +2,7 @@
 
 import io
 import re
+import sys
 from pathlib import Path
 
 import hdl21 as h
@@ -71,3 +72,11 @@ def write_spice(module, path, source):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(spice_text(module, source))
     return path
+
+
+def write_cell(module, script):
+    """Write a cell's netlist to the path on the command line, or over its committed view."""
+    root = Path(__file__).resolve().parents[1]
+    target = Path(sys.argv[1]) if len(sys.argv) > 1 else root / "views" / "spice" / f"{module.name}.spice"
+    source = Path(script).resolve().relative_to(root).as_posix()
+    print(f"wrote {write_spice(module, target, source)}")

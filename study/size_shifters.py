@@ -162,16 +162,15 @@ def row_points(row, corners, path):
         yield name, vdd, vddls
 
 
-def row_bounds(rows, names, figures, bound, corners, path):
-    """Return {(corner, vdd, vddl): value} of a group of rows, the strictest where two rows meet."""
-    strictest = max if bound == "min" else min
+def row_bounds(rows, names, figure, corners, path):
+    """Return {(corner, vdd, vddl): max} of a group of rows, the least where two rows meet."""
     found = {}
     for name in names:
-        row = read_row(rows, name, figures, bound, path)
+        row = read_row(rows, name, (figure,), "max", path)
         for corner, vdd, vddls in row_points(row, corners, path):
             for vddl in vddls:
                 key = (corner, vdd, vddl)
-                found[key] = strictest(found[key], float(row[bound])) if key in found else float(row[bound])
+                found[key] = min(found.get(key, math.inf), float(row["max"]))
     return found
 
 
@@ -190,8 +189,8 @@ def read_specification(path=LIMITS):
     corners = read_corners(data, path)
     rows = data.get("spec", [])
 
-    # Swing rows give the points
-    gated, printed = {}, {}
+    # Swing rows give the points and their strictest swing bound
+    gated, printed, swing = {}, {}, {}
     for name in SWING_ROWS:
         row = read_row(rows, name, SWING_FIGURES, "min", path)
         for corner, vdd, vddls in row_points(row, corners, path):
@@ -200,13 +199,13 @@ def read_specification(path=LIMITS):
                 point = Point(corner, corners[corner]["process"], corners[corner]["temp"], vdd, vddl, vddl in ends)
                 key = (corner, vdd, vddl)
                 (gated if point.gated else printed)[key] = point
+                swing[key] = max(swing.get(key, -math.inf), float(row["min"]))
     printed = {key: point for key, point in printed.items() if key not in gated}
 
-    # Bounds at each point, the strictest where rows meet
-    swing = row_bounds(rows, SWING_ROWS, SWING_FIGURES, "min", corners, path)
-    delay = row_bounds(rows, DELAY_ROWS, ("chain.cmls_delay_ps",), "max", corners, path)
-    skew = row_bounds(rows, SKEW_ROWS, ("chain.cmls_skew_ps",), "max", corners, path)
-    ratio = row_bounds(rows, RATIO_ROWS, ("chain.delay_ratio",), "max", corners, path)
+    # Other bounds at each point, the strictest where rows meet
+    delay = row_bounds(rows, DELAY_ROWS, "chain.cmls_delay_ps", corners, path)
+    skew = row_bounds(rows, SKEW_ROWS, "chain.cmls_skew_ps", corners, path)
+    ratio = row_bounds(rows, RATIO_ROWS, "chain.delay_ratio", corners, path)
     ungated = sorted(key for key in delay if key not in gated)
     if ungated:
         raise SpecificationError(f"{path}: delay bounds at {ungated} have no gated swing point")
@@ -392,7 +391,6 @@ def simulate(dut_text, dut_name, point, folder):
 
 # Search space
 
-BAND_LIMIT = template.FINGER_LIMIT
 FINGER_BUDGET = {"hop_lscls_1": 9, "hop_lscmls_1": 10}
 COLUMN = 0.38
 MIN_WIDTH = 0.15
@@ -456,7 +454,7 @@ def decode(vector, bands, cell):
     """Turn {device: (log width, length)} into {device: (w_total, l, ng)} on the 10 nm grid."""
     sizes = {}
     for device, (log_width, length) in vector.items():
-        limit = BAND_LIMIT[bands[device]]
+        limit = template.FINGER_LIMIT[bands[device]]
         width = math.exp(log_width)
         fingers = max(1, math.ceil(width / limit - 1e-9))
         finger = min(limit, max(MIN_WIDTH, snap(width / fingers)))
@@ -594,10 +592,6 @@ class Evaluator:
     def run(self, cell, batch, points):
         """Simulate a batch of sizings at the given points; return one {point: result} per sizing."""
         return self.run_texts(cell, [cell.netlist(sizes) for sizes in batch], points)
-
-    def run_text(self, cell, text, points):
-        """Simulate one netlist at the given points; return {point: result}."""
-        return self.run_texts(cell, [text], points)[0]
 
     def run_texts(self, cell, texts, points):
         tasks = [(text, cell.name, point) for text in texts for point in points]
@@ -901,7 +895,7 @@ def main():
             for cell in CELLS:
                 text, sizes = committed_sizes(cell)
                 print(f"{cell.name}: simulating the committed netlist", flush=True)
-                finals[cell] = (sizes, evaluator.run_text(cell, text, spec.gated + spec.printed))
+                finals[cell] = (sizes, evaluator.run_texts(cell, [text], spec.gated + spec.printed)[0])
             search_simulations = 0
         else:
             best = {}

@@ -8,7 +8,7 @@ import hdl21 as h
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from hoplib.netlist import write_spice  # noqa: E402
+from hoplib.netlist import write_cell  # noqa: E402
 
 NAME = "hop_tap"
 
@@ -23,6 +23,4 @@ def schematic():
 
 
 if __name__ == "__main__":
-    target = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "views" / "spice" / f"{NAME}.spice"
-    path = write_spice(schematic(), target, f"cells/{NAME}/schematic.py")
-    print(f"wrote {path}")
+    write_cell(schematic(), __file__)
