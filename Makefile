@@ -8,8 +8,13 @@ export PYTHONPATH := $(CURDIR)
 export PDK_ROOT ?= /opt/pdk
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-CELLS := hop_tap hop_lscls_1 hop_lscmls_1
+CELLS := hop_tap hop_fill_1 hop_fill_2 hop_fill_4 hop_tiehi hop_tielo hop_lscls_1 hop_lscmls_1 hop_clkinvl_2 hop_clkbuf_8
 KIND_hop_tap := tap
+KIND_hop_fill_1 := fill
+KIND_hop_fill_2 := fill
+KIND_hop_fill_4 := fill
+KIND_hop_tiehi := tiehi
+KIND_hop_tielo := tielo
 
 SPICE := $(CELLS:%=build/views/spice/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
@@ -35,7 +40,7 @@ $(VENV) $(VENV_HDL):
 	$(@D)/bin/pip freeze > $@
 
 # Schematics
-build/views/spice/%.spice: cells/%/schematic.py hoplib/shifter.py hoplib/netlist.py $(VENV_HDL)
+build/views/spice/%.spice: cells/%/schematic.py hoplib/schematic.py hoplib/shifter.py hoplib/netlist.py $(VENV_HDL)
 	@mkdir -p $(@D)
 	$(HDL) cells/$*/schematic.py $@
 

@@ -211,7 +211,10 @@ class Generator:
                 xs.append(snap(x + reaches[index]))
                 x += 2 * reaches[index]
         right = xs[-1] + LEFT_CONTACT
-        if right > self.width + 1e-9:
+        # A stick with nothing in it (a filler) takes no room
+        occupied = sheet.wires or any(entry is not None and getattr(entry, "text", "") != "."
+                                      for row in sheet.rows.values() for entry in row)
+        if occupied and right > self.width + 1e-9:
             raise StickError(sheet.path, 1, 1, f"the columns need {right:.3f} um, {(right / T.SITE_WIDTH):.2f} sites; the cell has {sheet.sites} sites ({self.width} um)")
         shift = snap((self.width - right) / 2)
         self.xs = [snap(x + shift) for x in xs]
@@ -549,7 +552,7 @@ class Generator:
             if band in self.tapped:
                 low, high = (low, low + R["pSD.a"]) if band == "pl" else (high - R["pSD.a"], high)
             add(L.PSD, box(0, low, width, high), None, None)
-        half = T.VDDL_STRAP_WIDTH / 2
+        half = T.strap_width(width) / 2
         add("Metal3", box(0, T.VDDL_STRAP_Y - half, width, T.VDDL_STRAP_Y + half), "VDDL", None)
         add(L.PR_BOUNDARY, box(0, 0, width, T.HEIGHT), None, None)
 

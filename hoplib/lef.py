@@ -11,7 +11,7 @@ from tech import template as T
 
 SUPPLIES = {"VDD": "POWER", "VDDL": "POWER", "VSS": "GROUND"}
 DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
-CLASSES = {"tap": "CORE WELLTAP", "fill": "CORE SPACER"}
+CLASSES = {"tap": "CORE WELLTAP", "fill": "CORE SPACER", "tiehi": "CORE TIEHIGH", "tielo": "CORE TIELOW"}
 METALS = [("Metal1", L.METAL1), ("Metal2", L.METAL2), ("Metal3", L.METAL3)]
 
 
@@ -168,7 +168,7 @@ def main(argv=None):
     parser.add_argument("--cell")
     parser.add_argument("--gds")
     parser.add_argument("--spice")
-    parser.add_argument("--kind", default="core", choices=["core", "tap", "fill"])
+    parser.add_argument("--kind", default="core", choices=["core", *CLASSES])
     parser.add_argument("--out")
     args = parser.parse_args(argv)
     if args.site:

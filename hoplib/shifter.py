@@ -1,26 +1,9 @@
 # Level shifter schematics
 
-from decimal import Decimal
+from hoplib.schematic import build
+from hoplib.schematic import band as row_band
 
-import hdl21 as h
-import ihp_hdl21
-from hdl21.prefix import µ
-
-MODELS = {"n": "sg13_lv_nmos", "p": "sg13_lv_pmos"}
-
-
-def kit_device(model):
-    """Return the ihp-hdl21 device whose model name is given."""
-    found = [device for device in ihp_hdl21.xtors.values() if device.name == model]
-    if len(found) != 1:
-        names = sorted(device.name for device in ihp_hdl21.xtors.values())
-        raise LookupError(f"ihp-hdl21 has {len(found)} devices named {model}, expected one; it lists {names}")
-    return found[0]
-
-
-XTORS = {polarity: kit_device(model) for polarity, model in MODELS.items()}
-
-PORTS = ("A", "X", "VDD", "VDDL", "VSS")
+PORTS = {"A": "in", "X": "out"}
 
 # Devices as (type, drain, gate, source, body)
 INPUT_STAGE = {
@@ -67,14 +50,7 @@ def devices(kind):
 
 def band(name, kind):
     """Return the layout band of a device: pl (VDDL pmos), n or ph (VDD pmos)."""
-    polarity, _, _, _, body = devices(kind)[name]
-    if polarity == "n":
-        return "n"
-    return "pl" if body == "VDDL" else "ph"
-
-
-def microns(value):
-    return Decimal(f"{value:.3f}").normalize() * µ
+    return row_band(devices(kind)[name])
 
 
 def shifter(name, kind, sizes):
@@ -83,25 +59,4 @@ def shifter(name, kind, sizes):
     w is the total width over all fingers, as the kit's device takes it.
     """
     table = devices(kind)
-    if set(sizes) != set(table):
-        missing = sorted(set(table) - set(sizes))
-        extra = sorted(set(sizes) - set(table))
-        raise ValueError(f"{name}: sizes do not match the {kind} devices (missing {missing}, extra {extra})")
-
-    module = h.Module(name=name)
-    for port in PORTS:
-        setattr(module, port, h.Input() if port == "A" else h.Output() if port == "X" else h.Inout())
-
-    # Declare internal nets
-    nets = {terminal for row in table.values() for terminal in row[1:]}
-    for net in sorted(nets - set(PORTS)):
-        setattr(module, net, h.Signal())
-
-    # Place devices
-    for device, (polarity, drain, gate, source, body) in table.items():
-        width, length, fingers = sizes[device]
-        params = ihp_hdl21.IhpMosParams(w=microns(width), l=microns(length), ng=int(fingers))
-        xtor = XTORS[polarity](params)
-        pins = {pin: getattr(module, net) for pin, net in zip("dgsb", (drain, gate, source, body))}
-        setattr(module, device, xtor(**pins))
-    return module
+    return build(name, PORTS, table, sizes)

@@ -78,7 +78,7 @@ def test_device_order_of_the_package_does_not_matter(written, tmp_path, cell, or
 
 
 def test_a_device_missing_from_the_package_is_refused():
-    probe = "import hoplib.shifter as s; s.kit_device('nokit_nmos')"
+    probe = "import hoplib.schematic as s; s.kit_device('nokit_nmos')"
     done = hdl("-c", probe)
     assert done.returncode != 0
     assert "nokit_nmos" in done.stderr and "LookupError" in done.stderr

@@ -1,0 +1,7 @@
+// hop_tap function
+
+`timescale 1ns/1ps
+`celldefine
+module hop_tap ();
+endmodule
+`endcelldefine
