@@ -122,3 +122,31 @@ def test_a_stage_changed_in_one_shifter_is_found(written, tmp_path, cell, old, n
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(Exception, match="missing"):
         connections(tmp_path / "hop_lscls_1.spice")
+
+
+BAD_TABLES = {
+    "a size without its device": ("{'mn': ('n', 'Y', 'A', 'VSS', 'VSS')}", "{'mn': (1, 0.13, 1), 'mx': (1, 0.13, 1)}",
+                                  "{'A': 'in', 'Y': 'out'}", "extra ['mx']"),
+    "a device without its size": ("{'mn': ('n', 'Y', 'A', 'VSS', 'VSS')}", "{}", "{'A': 'in', 'Y': 'out'}", "missing ['mn']"),
+    "an unknown direction": ("{}", "{}", "{'A': 'sideways'}", "unknown port directions ['sideways']"),
+    "an unknown device type": ("{'mn': ('q', 'Y', 'A', 'VSS', 'VSS')}", "{'mn': (1, 0.13, 1)}", "{'A': 'in', 'Y': 'out'}",
+                               "has type 'q'"),
+}
+
+
+@pytest.mark.parametrize("case", BAD_TABLES)
+def test_a_bad_device_table_is_refused(case):
+    table, sizes, ports, words = BAD_TABLES[case]
+    print(f"building a cell with {case}")
+    done = hdl("-c", f"from hoplib.schematic import build; build('hop_bad', {ports}, {table}, {sizes})")
+    assert done.returncode != 0
+    assert "ValueError" in done.stderr and words in done.stderr
+
+
+def test_every_row_cell_has_the_three_supply_ports():
+    for path in sorted((ROOT / "views" / "spice").glob("hop_*.spice")):
+        if path.stem == "hop_array":
+            continue
+        ports = spice.read(path, path.stem).ports
+        print(f"{path.stem}: {' '.join(ports)}")
+        assert ports[-3:] == ["VDD", "VDDL", "VSS"]

@@ -7,6 +7,7 @@ import pytest
 from conftest import CASES
 from hoplib import layout
 from hoplib.errors import StickError
+from tech import layers as L
 
 
 def build(name, tmp_path, schematic="inv.spice"):
@@ -60,3 +61,22 @@ def test_spacing_just_under_the_rule_is_refused(tmp_path):
 def test_spacing_at_the_rule_is_taken(tmp_path):
     drawn = build("wires_0.18.txt", tmp_path, schematic="wires.spice")
     assert drawn.cell("hop_testwires") is not None
+
+
+def strap(drawn):
+    top = drawn.cell("hop_testfill")
+    return layout.db.Region(top.shapes(drawn.layer(*L.METAL3))).merged()
+
+
+@pytest.mark.parametrize("case", ["filler_1.txt", "filler_wide_grid.txt"])
+def test_an_empty_stick_fits_one_site(tmp_path, case):
+    print(f"building {case}")
+    drawn = build(case, tmp_path, schematic="filler.spice")
+    area = strap(drawn).area() * drawn.dbu ** 2
+    print(f"strap area {area:.4f} um2")
+    assert area >= layout.R["Mn.d"] - 1e-9
+
+
+def test_a_wire_in_one_site_still_needs_its_columns(tmp_path):
+    with pytest.raises(StickError, match="the cell has 1 sites"):
+        build("filler_wire.txt", tmp_path, schematic="filler.spice")

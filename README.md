@@ -14,13 +14,22 @@ The two supplies come from separate regulators, so VDDL can be above VDD. At the
 
 The cells built so far are listed below. Every row cell also has the pins VDD, VSS and VDDL, because every cell carries the rails and the strap.
 
-| Cell | Function | Signal pins (domain) |
-|---|---|---|
-| hop_tap | ties the PWell band to VSS, the VDD NWell to VDD and the VDDL NWell to VDDL | none |
-| hop_lscls_1 | X = A, conventional cross-coupled level shifter (CLS) | A (VDDL), X (VDD) |
-| hop_lscmls_1 | X = A, contention-mitigated level shifter (CMLS) | A (VDDL), X (VDD) |
+| Cell | Function | Signal pins (domain) | Width (sites) |
+|---|---|---|---|
+| hop_tap | ties the PWell band to VSS, the VDD NWell to VDD and the VDDL NWell to VDDL | none | 3 |
+| hop_fill_1, hop_fill_2, hop_fill_4 | filler, carrying the rails, wells and strap | none | 1, 2, 4 |
+| hop_tiehi | H = 1 | H (VDD) | 4 |
+| hop_tielo | L = 0 | L (VDD) | 4 |
+| hop_lscls_1 | X = A, conventional cross-coupled level shifter (CLS) | A (VDDL), X (VDD) | 18 |
+| hop_lscmls_1 | X = A, contention-mitigated level shifter (CMLS) | A (VDDL), X (VDD) | 22 |
+| hop_clkinvl_2 | Y = !A, two-finger clock inverter on VDDL | A (VDD or VDDL), Y (VDDL) | 4 |
+| hop_clkbuf_8 | X = A, X8 clock buffer with balanced edges | A, X (VDD) | 13 |
 
-The CLS and the CMLS share one input stage and one output stage (`hoplib/shifter.py`), so they differ only in their core. The CMLS adds a series pmos between each cross-coupled pmos and its internal node, gated by the same input as the nmos below that node. Fill and tie cells, a VDDL clock inverter (hop_clkinvl_2) and an X8 clock buffer (hop_clkbuf_8) will complete the first release. The second release adds a bypass-enabled shifter, a level-shifting latch, a level-shifting clock gate, a glitch-free clock mux, a level-shifting synchroniser and a plain clock gate, and the third a clock-crossing block built from them.
+The CLS and the CMLS share one input stage and one output stage (`hoplib/shifter.py`), so they differ only in their core. The CMLS adds a series pmos between each cross-coupled pmos and its internal node, gated by the same input as the nmos below that node. The tie cells drive their output from a transistor whose gate is held by a diode-connected device, so that no gate in the cell is tied straight to a rail. The clock buffer's nmos are sized for equal rising and falling delays into 50 fF at the typ, slow and cold corners on the schematic.
+
+hop_clkinvl_2 takes its nmos source down to the VSS rail on Metal2, past the VDDL pmos below it. The Via1 that lands on the rail must keep half a spacing from the cell edge and the Metal1 spacing from the pmos contacts, so its pmos fingers are 0.57 um wide instead of the band's 0.73 um.
+
+The second release adds a bypass-enabled shifter, a level-shifting latch, a level-shifting clock gate, a glitch-free clock mux, a level-shifting synchroniser and a plain clock gate, and the third a clock-crossing block built from them.
 
 ## Setup
 
@@ -65,7 +74,7 @@ The views in `views/` are committed, and signoff's rebuilt check compares them w
 
 The project needs the machine's sign-off command, `signoff`, which is not part of this repository. `make test` runs `signoff run signoff/hop.toml`, and the report lands in `build/signoff/hop/report.json`. The last line of the run is the verdict, and only SIGNOFF PASS means that the library is signed off. SIGNOFF OPEN means that every failure stands on the pending list, `signoff/pending`, with its reason. Both exit with 0, and SIGNOFF FAIL or SIGNOFF ERROR fails `make test`. CI prints that list at the end of every run, and no release is cut while it holds a row.
 
-`signoff/hop.toml` lists the cells, paths, benches and faults, and it includes the locked specification `signoff/hop.limits.toml`. The locked file is copied from the shared lock with the command below, run from the repository root, and it is never edited. signoff's lock check compares the copy with the lock on every run.
+`signoff/hop.toml` lists the cells, paths, benches and faults, and it includes the locked specification `signoff/hop.limits.toml`. Its logic check simulates every cell that has an output at the typ, slow and cold corners and holds it to `cells/NAME/function.v`. The shifters' input A is driven between 0 and VDDL there, and the output Y of hop_clkinvl_2 is judged against VDDL, not VDD (the `levels` of each `[[cell]]`). The locked file is copied from the shared lock with the command below, run from the repository root, and it is never edited. signoff's lock check compares the copy with the lock on every run.
 
 ```sh
 rsync -rl --exclude pending ../shared/lock/ .
@@ -73,18 +82,20 @@ rsync -rl --exclude pending ../shared/lock/ .
 
 ## How a cell is made
 
-A cell is made from two files in `cells/NAME/`.
+A cell is made from the files in `cells/NAME/`.
 
 | File | Contents |
 |---|---|
 | `schematic.py` | Hdl21 schematic that writes the cell's SPICE netlist |
 | `stick.txt` | stick diagram that the layout generator draws the cell from |
+| `function.v` | Verilog function, with no power pins and no delays, that signoff's logic check holds the transistors to |
+| `routes.txt` | the in-cell router's result, generated (see below) |
 
 To add a cell to the build, you add its name to `CELLS` in the Makefile (a tap or fill cell also gets its LEF class in `KIND_NAME`) and list it in `signoff/hop.toml`.
 
 ### Schematic
 
-`schematic.py` builds an Hdl21 module from the kit's devices through ihp-hdl21 and writes it with `hoplib/netlist.py`. The netlist holds one subcircuit, a title line that names its generator, and a `*.PININFO` line that gives each port's direction (for example `A:I X:O VDD:B VDDL:B VSS:B`). The LEF writer takes the pin directions from that line. Device sizes are written in the schematic only, as total width, length and number of fingers, so a sizing change touches one file. The shifters take theirs from the sizing study `study/size_shifters.py`, whose result is `results/sizing.md`. The study reads its corners, points and bounds from the locked specification, gates the ends of each swing row's VDDL range and prints the points between them. Run with `--committed`, it simulates the committed shifter netlists at the same points without a search and writes `results/committed_points.md`.
+`schematic.py` builds an Hdl21 module from the kit's devices through ihp-hdl21 and writes it with `hoplib/netlist.py`. Most cells give a table of devices, each as type, drain, gate, source and body, and a table of sizes, and `hoplib/schematic.py` builds the module from them, adding the supply ports VDD, VDDL and VSS after the signal ports. The netlist holds one subcircuit, a title line that names its generator, and a `*.PININFO` line that gives each port's direction (for example `A:I X:O VDD:B VDDL:B VSS:B`). The LEF writer takes the pin directions from that line. Device sizes are written in the schematic only, as total width, length and number of fingers, so a sizing change touches one file. The shifters take theirs from the sizing study `study/size_shifters.py`, whose result is `results/sizing.md`. The study reads its corners, points and bounds from the locked specification, gates the ends of each swing row's VDDL range and prints the points between them. Run with `--committed`, it simulates the committed shifter netlists at the same points without a search and writes `results/committed_points.md`.
 
 The two shifters are built from the kit's devices by their model names, `sg13_lv_nmos` and `sg13_lv_pmos`, so the order in which ihp-hdl21 lists its devices does not matter. `tests/test_netlists.py` checks the written netlists for that, and checks that the CLS and the CMLS hold the same input and output stage devices with the same connections.
 
