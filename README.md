@@ -185,6 +185,20 @@ error: tests/cases/wrongnet.txt:5:6: contact VDD is neither drain (Y) nor source
 
 `hoplib/lef.py` writes the LEF abstract from the GDS and the netlist. Labelled metal becomes the pins, and all other metal becomes obstructions. It also writes the site LEF from the row template.
 
+## Kit comparison
+
+`study/kit_compare.py` simulates each clock cell beside the kit's nearest cell: hop_clkbuf_8 beside sg13g2_buf_8, and hop_clkinvl_2 beside sg13g2_inv_2 (the same footprint and two fingers) and sg13g2_inv_1 (nearer in device width). Both cells of a pair are driven by the kit's sg13g2_buf_2 and loaded by the same capacitors, at the typical corner, 25 C, with VDD and VDDL at 1.2 V. For each cell and load the bench gives the delay of each output edge, their mean and difference, the output transitions, the energy per cycle with and without the load's C V², the input capacitance and the area, and the ratios of hop to kit.
+
+Every cell is simulated from its pre-layout netlist (hop's schematic, the kit's SPICE) and from the netlist that signoff extracts from its layout, so you extract the hop and the kit cells first:
+
+```sh
+make
+signoff extract signoff/hop.toml hop_clkbuf_8 hop_clkinvl_2 sg13g2_buf_8 sg13g2_inv_2 sg13g2_inv_1
+.venv/bin/python study/kit_compare.py
+```
+
+The decks and ngspice logs are written to `build/runs/kit_compare`, one folder per run, unless you give `--out`. `--jobs` (3 by default) sets how many ngspice runs go at a time, each on one thread. The tables go to `results/kit_comparison.md` and `results/kit_comparison.csv`, with the command and the commit that made them. A missing or stale netlist, a cell that the kit's SPICE lacks, a failed ngspice run or a measurement that ngspice does not print stops the bench with exit status 1, and then no table is written. `tests/test_kit_compare.py` holds the bench to a hand calculation on ideal switch-and-resistor cells.
+
 ## Folders
 
 | Folder | Contents |
@@ -192,7 +206,7 @@ error: tests/cases/wrongnet.txt:5:6: contact VDD is neither drain (Y) nor source
 | `tech/` | row template, rule values by the kit's rule names, layer numbers |
 | `cells/NAME/` | schematic and stick diagram of one cell |
 | `hoplib/` | stick reader, layout generator, router, LEF writer, netlist reader and writer, shifter schematics |
-| `study/` | shifter sizing search |
+| `study/` | shifter sizing search, kit comparison bench |
 | `views/` | committed SPICE and LEF views, each marked as generated with its generator's name |
 | `signoff/` | `hop.toml`, the locked `hop.limits.toml`, and `pending` |
 | `results/` | study results with the commit that made them |
