@@ -454,7 +454,8 @@ def bench_text(pairs):
         "fringe capacitance as an estimate of the wiring. The extracted netlists set pre_layout to 0 and carry the drawn "
         "junction areas and the wiring capacitance instead, so the extracted ratios are the fair comparison.",
         "",
-        "The second of three cycles is measured. Delays run from A at 50 % to the output at 50 %, and each is named by "
+        f"The second cycle is measured, after one cycle that settles the bench, and the transient runs with a "
+        f"{MAX_STEP * 1e12:.0f} ps maximum step. Delays run from A at 50 % to the output at 50 %, and each is named by "
         "the output's edge, so an inverter's rise delay starts at the falling edge of A. Transitions run between 20 and 80 % of VDD. "
         "The energy per cycle is the charge drawn over one full period from the cell's own VDD and VDDL pins, times VDD. "
         "It holds the load's C V² and excludes the charge into A, which the driver supplies and which is given as the input "
