@@ -15,18 +15,20 @@ KIND_hop_fill_2 := fill
 KIND_hop_fill_4 := fill
 KIND_hop_tiehi := tiehi
 KIND_hop_tielo := tielo
+KIND_hop_array := block
 
 SPICE := $(CELLS:%=build/views/spice/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/views/lef/%.lef) build/views/lef/hop_site.lef
-GENERATOR := $(wildcard hoplib/*.py tech/*.py)
+ARRAY := build/gds/hop_array.gds build/views/spice/hop_array.spice build/views/lef/hop_array.lef
+GENERATOR := $(filter-out hoplib/array.py,$(wildcard hoplib/*.py tech/*.py))
 VENV := .venv/installed.txt
 VENV_HDL := .venv-hdl/installed.txt
 
 .PHONY: all environments routes views test unit signoff clean
 .DELETE_ON_ERROR:
 
-all: $(SPICE) $(GDS) $(LEF)
+all: $(SPICE) $(GDS) $(LEF) $(ARRAY)
 
 environments: $(VENV) $(VENV_HDL)
 
@@ -49,6 +51,12 @@ build/gds/%.gds: cells/%/stick.txt cells/%/routes.txt build/views/spice/%.spice 
 	@mkdir -p $(@D)
 	$(PYTHON) -m hoplib.layout cells/$*/stick.txt build/views/spice/$*.spice $@ \
 		--routes cells/$*/routes.txt --write-routes build/routes/$*.txt
+
+# Abutment array, layout and schematic from one cell list
+build/gds/hop_array.gds build/views/spice/hop_array.spice &: cells/hop_array/cells.txt hoplib/array.py $(GDS) $(SPICE) $(VENV)
+	@mkdir -p build/gds build/views/spice
+	$(PYTHON) -m hoplib.array cells/hop_array/cells.txt --library "$(CELLS)" \
+		--gds build/gds/hop_array.gds --spice build/views/spice/hop_array.spice
 
 # Abstracts
 build/views/lef/%.lef: build/gds/%.gds build/views/spice/%.spice hoplib/lef.py $(VENV)

@@ -59,7 +59,7 @@ You build the library with `make` and test it with `make test`, both from the re
 
 | Command | What it does |
 |---|---|
-| `make` | writes the schematic netlists to `build/views/spice`, the layouts to `build/gds` and the LEF abstracts to `build/views/lef` |
+| `make` | writes the schematic netlists to `build/views/spice`, the layouts to `build/gds` and the LEF abstracts to `build/views/lef`, for the cells and the abutment array |
 | `make test` | builds the environments and the library, runs the unit tests (pytest) and then `signoff run signoff/hop.toml`, printing the time of each stage |
 | `make unit` | runs the unit tests only, naming each test as it runs |
 | `make environments` | builds `.venv` and `.venv-hdl` only |
@@ -91,7 +91,7 @@ A cell is made from the files in `cells/NAME/`.
 | `function.v` | Verilog function, with no power pins and no delays, that signoff's logic check holds the transistors to |
 | `routes.txt` | the in-cell router's result, generated (see below) |
 
-To add a cell to the build, you add its name to `CELLS` in the Makefile (a tap or fill cell also gets its LEF class in `KIND_NAME`) and list it in `signoff/hop.toml`.
+To add a cell to the build, you add its name to `CELLS` in the Makefile (a tap or fill cell also gets its LEF class in `KIND_NAME`), list it in `signoff/hop.toml` and add it to the abutment array's cell list.
 
 ### Schematic
 
@@ -196,12 +196,50 @@ error: tests/cases/wrongnet.txt:5:6: contact VDD is neither drain (Y) nor source
 
 `hoplib/lef.py` writes the LEF abstract from the GDS and the netlist. Labelled metal becomes the pins, and all other metal becomes obstructions. It also writes the site LEF from the row template.
 
+## Abutment array
+
+hop_array shows that the row cells abut as they would in a block row. It is made of two rows that share a VSS rail, the lower one placed in MX and the upper one in R0, so that the two rows also share one VDDL NWell. The lower row holds the cells of `cells/hop_array/cells.txt` in the order listed, and the upper row holds them in reverse order, so every pair of neighbours meets in both orders. Each row starts and ends with hop_tap. Further taps are inserted wherever the next cell would put the following tap more than 36 um from the last one, counted between tap centres, which keeps every device within 18 um of a tie and inside the 20 um of the kit's latch-up rules (LU.a and LU.b). Both rows come out the same length, because the generator places the fewest taps that a row needs, and reversing the order of the cells does not change that number.
+
+`hoplib/array.py` writes the layout and the schematic from the one list. The layout places each cell's GDS as a subcell on the site grid, draws a prBoundary around both rows and labels VDD, VSS and VDDL over the first tap on each rail and strap. The two VDD rails and the two VDDL straps are separate pieces, joined by the level above. The schematic is one subcircuit with the ports VDD, VDDL and VSS and an instance for every placed cell, taps included, and each signal pin gets a net of its own. signoff takes the cells' subcircuits from their own netlists. The LEF abstract is written with class BLOCK and no site, and `cells/hop_array/function.v` is an empty module, because the array has no function.
+
+With the current list, `make` prints the following for both rows:
+
+| Item | Value |
+|---|---|
+| Row width | 78 sites (37.44 um) |
+| Array size | 37.44 by 10.08 um |
+| Taps in each row | 2 |
+| Largest tap spacing | 36.00 um |
+
+The listed cells take 72 sites, which puts the two taps of a row exactly 36 um apart, so no tap is inserted. A list one site longer gets a third tap.
+
+signoff checks hop_array as a `[[cell]]` with `row = false`. DRC runs the kit's rules, latch-up rules included, over the whole array. LVS compares the body of every transistor, so a VDDL NWell that floats or is tied to the wrong supply fails, although the tap's own LVS has no device to see it. Two faults in `tests/faults/` damage the hop_tap subcell of the built array to prove this:
+
+| Fault | Damage | Caught by |
+|---|---|---|
+| `vddl_nwell_tied_to_vdd` | removes the Via1 and Via2 from the VDDL tie to the strap and joins the tie to the VDD rail on Metal1 | `lvs:hop_array` |
+| `tap_vddl_via1_removed` | removes the Via1 from the VDDL tie to the strap | `lvs:hop_array` |
+
+To add a new row cell to the array, you add its name to `cells/hop_array/cells.txt` and run `make views`. The list is refused, with its file and line, when it names a cell that is not in `CELLS` or has no built layout or netlist, names a cell twice, names hop_tap, or names a cell that is not a whole number of sites wide or not one row high:
+
+```
+error: cells/hop_array/cells.txt:4: hop_tap is placed by the generator and must not be listed
+```
+
+You can check the array alone while you work on it:
+
+```sh
+make
+signoff run signoff/hop.toml --only drc,lvs,pex,lef,abutment
+signoff run signoff/hop.toml --only faults
+```
+
 ## Folders
 
 | Folder | Contents |
 |---|---|
 | `tech/` | row template, rule values by the kit's rule names, layer numbers |
-| `cells/NAME/` | schematic and stick diagram of one cell |
+| `cells/NAME/` | schematic and stick diagram of one cell, and the cell list of hop_array |
 | `hoplib/` | stick reader, layout generator, router, LEF writer, netlist reader and writer, shifter schematics |
 | `study/` | shifter sizing search |
 | `views/` | committed SPICE and LEF views, each marked as generated with its generator's name |
