@@ -26,7 +26,7 @@ The plan was reviewed by reviewers who had no part in it and got only the requir
      - The block bench had no netlist to simulate, the one routed slot could not take a block that uses only some cells, and two mirrored rows with one tap left an NWell untied.
      - high
      - The clock-crossing block is a cell with ``row = false``, simulated on signoff's extracted netlist. A test block with every row cell keeps the routed slot, and ``hop_array`` has a tap in each row.
-     - ``lvs:hop_array`` and the routed block come with the later issues "Remaining release 1 cells and the abutment array" and "Routed test block with every release 1 cell", and the block bench with release 3. They stand on the pending list until then.
+     - ``lvs:hop_array``, which passes with a tap at both ends of each row (``signoff run signoff/hop.toml``), and the faults ``vddl_nwell_tied_to_vdd`` and ``tap_vddl_via1_removed``, which it catches. The routed block comes with the later issue "Routed test block with every release 1 cell", and the block bench with release 3. They stand on the pending list until then.
    * - R4
      - A balanced CMLS reads a negative skew at some corners, and a figure with only a maximum passes by being negative.
      - medium
@@ -81,7 +81,7 @@ The plan was reviewed by reviewers who had no part in it and got only the requir
      - ``hop_tap`` has no devices, so joining its VDDL tap to the VDD rail changes no net that its own LVS compares.
      - medium
      - The fault is caught by ``lvs:hop_array``, where the VDDL pmos bodies move to VDD, and is added with the array.
-     - Comes with the later abutment array issue. Pending until then.
+     - The fault ``vddl_nwell_tied_to_vdd`` (``tests/faults/vddl_nwell_tied_to_vdd.py``), which the faults check of signoff expects to fail ``lvs:hop_array``, and does.
 
 Second review
 -------------
@@ -151,7 +151,7 @@ The changes made after the second review, with the three shifter rules and the o
      - An array row with one tap left nmos up to 27.8 um (release 1) and 61 um (release 2) from a p-tap, which the kit's latch-up deck flags.
      - high
      - Every row of ``hop_array`` and of a block holds ``hop_tap`` at both ends and at most 36 um apart.
-     - ``drc:hop_array`` and ``lvs:hop_array`` with the abutment array issue, and the routed test block. Pending until then.
+     - ``drc:hop_array`` and ``lvs:hop_array``, which pass with two taps 36.0 um apart in each row, and ``tests/test_array.py``, which holds the generator to 36 um between taps. The routed test block comes later and is pending until then.
    * - R23
      - The third shifter rule blamed the CMLS's cold leakage on a series pmos that is not fully off. Equal-width cores showed the stack working, and the excess on cold silicon is the gate current of the conducting series pmos, which grows with its area.
      - medium
