@@ -158,6 +158,46 @@ The changes made after the second review, with the three shifter rules and the o
      - The rule names the gate current, asks for the least series pmos area and no wider nmos than the CLS's, and leakage is reported per corner and per device.
      - The row ``cmls_leak`` at every corner in the chain bench (Figure 10 study), with the circuits changed in the shifter rework. Pending until then.
 
+Release 1 cells and the abutment array
+--------------------------------------
+
+The fill, tie and clock cells, the abutment array and the changes they brought to the generator were reviewed by a reviewer who had no part in them and got the requirements and the plan of the changes. The reviewer ran short ngspice decks on the extracted cells and the kit's DRC deck on small rows. The tie cells held their outputs within 5 % of the rail at every corner with 10 uA drawn, and the worst pmos diffusion of ``hop_array`` lies 17.7 um from an n+ tie, against the 20 um of LU.a.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix (or reason for none)
+     - Covered by
+   * - C1
+     - ``hop_fill_1`` drew its strap 0.30 um wide to meet the least Metal3 area on its own. A block flow that inserts fill after routing can then leave a Metal3 wire on the next track 0.17 um from the strap, under M3.b, where the 0.20 um strap leaves 0.22 um.
+     - high
+     - Every cell draws the 0.20 um strap. A rail or strap piece that runs from one cell edge to the other is judged for area in the row, as the kit's deck judges it, so the generator no longer refuses it.
+     - ``drc:hop_fill_1`` (placed between taps by signoff), ``abutment`` and ``drc:hop_array``, and ``tests/test_stick.py`` (``test_an_empty_stick_fits_one_site``, ``test_a_small_piece_that_stops_short_of_the_edges_is_refused``).
+   * - C2
+     - The VSS via on the rail of ``hop_clkinvl_2`` first cost its pmos fingers 0.16 um each (0.57 instead of 0.73 um). In a chain of extracted cells that took the CMLS's skew at typ from 33 to 67 ps and its rising delay on cold silicon from 1943 to 2133 ps.
+     - high
+     - The pmos keep the band's 0.73 um fingers. Where a stick's own Metal1 of another net comes within M1.b of a contact strip, the generator drops the contacts of that strip nearest to it and refuses the stick if none can stay.
+     - ``tests/test_stick.py`` (a via pad 0.180 um from a strip keeps both contacts, 0.175 um drops one, and one inside the strip is refused), and ``drc:hop_clkinvl_2`` and ``lvs:hop_clkinvl_2``.
+   * - C3
+     - All output current of ``hop_clkbuf_8`` crosses one 0.20 um Metal2 trunk with single Via1 cuts. At 1 GHz it carries 168 uA into 120 fF at 1.2 V, about 40 % of the kit's Metal2 limit for that width (0.40 mA), and 661 uA into 500 fF at 1.32 V, over it. The C-only extraction left the wire and via resistance out of the buffer's balance.
+     - low
+     - None in the layout. The buffer is extracted with resistance (``parasitics = "rc"``), and its Liberty max_capacitance is to be set from the trunk's current limit.
+     - ``pex:hop_clkbuf_8`` and ``results/kit_comparison.md``, and ``brief:view:liberty`` on the pending list.
+   * - C4
+     - The logic check drove A of ``hop_clkinvl_2`` only at VDD, while the cell takes A from VDD or VDDL. With VDDL at 1.2 V above VDD at 1.08 V and A high, its pmos leaks 4.4 nA on slow silicon, 30 times its leakage with A low.
+     - low
+     - The logic check drives A between 0 and VDDL, where the nmos is weakest, and the chain bench drives A from a shifter's X at VDD. The leakage state comes with Liberty.
+     - ``logic:hop_clkinvl_2`` at typ, slow and cold, and ``brief:view:liberty`` on the pending list.
+   * - C5
+     - The two well-tie faults damage the built array rather than its sources, and they damage every tap at once. A single tap without its VDDL Via1 passes ``lvs:hop_array``, because the shared VDDL NWell stays tied through the other taps, and it passes LU.a, which counts any n+ diffusion in the NWell as a tie.
+     - low
+     - None. signoff's faults check allows a build step that damages a built file (as for R13), and one missing tie among several is a latch-up margin that LVS cannot see.
+     - The faults check of signoff, for the two faults as they stand.
+
 Layout method
 -------------
 

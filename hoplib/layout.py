@@ -119,7 +119,7 @@ class Generator:
     def __init__(self, sheet, schematic, cached=None):
         self.stick, self.schematic = sheet, schematic
         self.cached, self.routes = cached, []
-        self.shapes, self.placed, self.cuts, self.pads = [], {}, [], []
+        self.shapes, self.placed, self.cuts, self.pads, self.strips = [], {}, [], [], []
         self.layout = db.Layout()
         self.layout.dbu = DBU
         self.layout.technology_name = "sg13g2"
@@ -306,6 +306,7 @@ class Generator:
                 extent = column.bbox()
                 strip = db.Box(extent.left, extent.bottom - um(R["M1.c1"]), extent.right, extent.top + um(R["M1.c1"]))
                 self.add("Metal1", strip, row[index].text.rstrip("*!"), row[index])
+                self.strips.append(self.shapes[-1])
         # A contact strip of another net may not come within M1.b of a rail
         for shape in self.shapes:
             if shape.layer != "Metal1" or (shape.box & self.inner()) == shape.box:
@@ -501,6 +502,7 @@ class Generator:
     def draw_wires(self):
         nets = self.schematic.nets()
         self.pins = []
+        first = len(self.shapes)
         for wire in self.stick.wires:
             if wire.net not in nets:
                 self.fail(wire.token, f"net {wire.net} is not in the schematic")
@@ -529,6 +531,36 @@ class Generator:
                 self.pins.append((wire.net, x, y, wire.token))
             else:
                 self.pins.append((wire.net, None, None, wire.token))
+        self.clear_contacts([shape for shape in self.shapes[first:] if shape.layer == "Metal1"])
+
+    def clear_contacts(self, wires):
+        """Drop the contacts of a strip nearest a stick's own Metal1 of another net until the strip keeps M1.b.
+
+        A via pad that the stick places beside a finger would otherwise need a narrower finger; the
+        diffusion stays and is contacted over the rest of its height."""
+        metal, cut = self.top.shapes(self.layout.layer(*L.METAL1)), self.top.shapes(self.layout.layer(*L.CONT))
+        for wire in wires:
+            for strip in self.strips:
+                if strip.net == wire.net or not route.closer(strip.box, wire.box, R["M1.b"]):
+                    continue
+                contacts = sorted((shape for shape in cut.each_overlapping(strip.box) if shape.bbox().inside(strip.box)),
+                                  key=lambda shape: route.distance(shape.bbox(), wire.box))
+                kept = list(contacts)
+                while kept and route.closer(self.strip_over(kept), wire.box, R["M1.b"]):
+                    kept.pop(0)
+                if not kept:
+                    self.fail(strip.token, f"no contact of {strip.net} here can keep {R['M1.b']} um from the {wire.net} Metal1 "
+                                           f"drawn at line {wire.token.line}")
+                for shape in contacts[:len(contacts) - len(kept)]:
+                    cut.erase(shape)
+                old = next(shape for shape in metal.each_overlapping(strip.box) if shape.box == strip.box)
+                strip.box = self.strip_over(kept)
+                metal.replace(old, strip.box)
+
+    @staticmethod
+    def strip_over(contacts):
+        extent = db.Region([shape.bbox() for shape in contacts]).bbox()
+        return db.Box(extent.left, extent.bottom - um(R["M1.c1"]), extent.right, extent.top + um(R["M1.c1"]))
 
     def draw_edges(self):
         """Keep-outs beyond the cell's sides, so that nothing but the rails comes within half a spacing of an edge."""
@@ -552,7 +584,7 @@ class Generator:
             if band in self.tapped:
                 low, high = (low, low + R["pSD.a"]) if band == "pl" else (high - R["pSD.a"], high)
             add(L.PSD, box(0, low, width, high), None, None)
-        half = T.strap_width(width) / 2
+        half = T.VDDL_STRAP_WIDTH / 2
         add("Metal3", box(0, T.VDDL_STRAP_Y - half, width, T.VDDL_STRAP_Y + half), "VDDL", None)
         add(L.PR_BOUNDARY, box(0, 0, width, T.HEIGHT), None, None)
 
@@ -662,8 +694,15 @@ class Generator:
         found = []
         for layer, rule in (("Metal1", R["M1.d"]), ("Metal2", R["Mn.d"]), ("Metal3", R["Mn.d"])):
             region = db.Region(self.top.shapes(self.layout.layer(*LAYER_OF[layer]))).merged()
-            found += [(layer, polygon, rule) for polygon in region.each() if polygon.area() * DBU * DBU < rule - 1e-9]
+            found += [(layer, polygon, rule) for polygon in region.each()
+                      if polygon.area() * DBU * DBU < rule - 1e-9 and not self.edge_to_edge(polygon)]
         return found
+
+    def edge_to_edge(self, polygon):
+        """A rail or strap piece that runs from one cell edge to the other continues into its neighbours,
+        so its area is judged in the row, as the kit's rules judge it."""
+        bbox = polygon.bbox()
+        return bbox.left <= 0 and bbox.right >= um(self.width)
 
     def route_once(self):
         board = route.Board()
@@ -876,7 +915,7 @@ class Generator:
         for layer, rule in (("Metal1", R["M1.d"]), ("Metal2", R["Mn.d"]), ("Metal3", R["Mn.d"])):
             region = db.Region(self.top.shapes(self.layout.layer(*LAYER_OF[layer]))).merged()
             for polygon in region.each():
-                if polygon.area() * DBU * DBU < rule - 1e-9:
+                if polygon.area() * DBU * DBU < rule - 1e-9 and not self.edge_to_edge(polygon):
                     inside = [shape for shape in self.shapes if shape.layer == layer and polygon.bbox().contains(shape.box.center()) and shape.token]
                     message = f"{layer} piece at {polygon.bbox().center().to_dtype(DBU)} has {polygon.area() * DBU * DBU:.4f} um2, under {rule} um2"
                     if not inside:

@@ -552,6 +552,24 @@ def pair_lines(pair, results, areas, views, extracted):
     return lines
 
 
+def resistors(path):
+    """Count the resistors of an extracted netlist, which signoff writes only for a cell with parasitics = "rc"."""
+    return sum(1 for line in Path(path).read_text().splitlines() if line[:1] in ("R", "r"))
+
+
+def parasitics_text(pairs, extracted):
+    counts = {}
+    for pair in pairs:
+        for cell in (pair.hop, pair.kit):
+            counts[cell] = resistors(Path(extracted) / f"{cell}.spice")
+    with_wires = [f"{cell} ({count} resistors)" for cell, count in counts.items() if count]
+    without = [cell for cell, count in counts.items() if not count]
+    text = "The extracted netlists of " + (", ".join(with_wires) if with_wires else "no cell") + " carry wire resistance"
+    if without:
+        text += ", and those of " + ", ".join(without) + " carry capacitance only"
+    return [text + ".", ""]
+
+
 def write_markdown(path, pairs, results, areas, views, extracted, facts):
     lines = [
         "# Clock cells beside the kit's cells",
@@ -560,6 +578,7 @@ def write_markdown(path, pairs, results, areas, views, extracted, facts):
         f"from the repository root, at commit {facts['commit']}.",
         "",
         *bench_text(pairs),
+        *parasitics_text(pairs, extracted),
         f"{facts['simulations']} simulations on {facts['jobs']} workers took {facts['minutes']:.1f} minutes.",
         "",
         *device_lines(pairs, views),

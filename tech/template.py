@@ -3,10 +3,6 @@
 # Every number is in um, from the lower left corner of a cell placed in R0.
 # Generators, the LEF writer, the site LEF and the block flows read them here.
 
-import math
-
-from tech.rules import RULES
-
 SITE_NAME = "HopSite"
 SITE_WIDTH = 0.48
 HEIGHT = 5.04
@@ -67,12 +63,6 @@ def width(sites):
 def band_width(band):
     bottom, top = BANDS[band]
     return round(top - bottom, 3)
-
-
-def strap_width(cell_width):
-    """Strap width of a cell; a cell too narrow for the least Metal3 area (Mn.d) gets a wider strap."""
-    least = RULES["Mn.d"] / cell_width
-    return round(max(VDDL_STRAP_WIDTH, math.ceil(round(least / GRID, 6)) * GRID), 3)
 
 
 def band_of_y(y):

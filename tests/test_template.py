@@ -89,21 +89,3 @@ def test_a_finger_one_step_past_the_limit_is_refused(tmp_path, band):
     with pytest.raises(StickError, match=f"finger_{band}.txt:4:"):
         build_finger(tmp_path, band, round(T.FINGER_LIMIT[band] + 0.01, 2))
 
-
-@pytest.mark.parametrize("width, widened", [(0.72, False), (0.715, True), (0.48, True), (0.96, False)])
-def test_the_strap_is_widened_only_below_the_least_metal3_area(width, widened):
-    strap = T.strap_width(width)
-    print(f"cell {width} um wide: strap {strap} um")
-    assert on_grid(strap)
-    assert width * strap >= RULES["Mn.d"] - 1e-9
-    assert (strap > T.VDDL_STRAP_WIDTH) == widened
-    if widened:
-        assert width * (strap - T.GRID) < RULES["Mn.d"]
-
-
-def test_every_whole_site_width_gets_a_legal_strap():
-    for sites in range(1, 41):
-        strap = T.strap_width(T.width(sites))
-        assert T.width(sites) * strap >= RULES["Mn.d"] - 1e-9
-        low, high = T.BANDS["pl"]
-        assert low <= T.VDDL_STRAP_Y - strap / 2 and T.VDDL_STRAP_Y + strap / 2 <= high

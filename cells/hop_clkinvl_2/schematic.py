@@ -17,9 +17,9 @@ DEVICES = {
     "mn": ("n", "Y", "A", "VSS", "VSS"),
 }
 
-# Sizes as (w, l, ng) in um, w over both fingers; the pmos fingers make room for the VSS via (see the stick)
+# Sizes as (w, l, ng) in um, w over both fingers
 SIZES = {
-    "mp": (1.14, 0.13, 2),
+    "mp": (1.46, 0.13, 2),
     "mn": (1.00, 0.13, 2),
 }
 

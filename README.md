@@ -27,7 +27,7 @@ The cells built so far are listed below. Every row cell also has the pins VDD, V
 
 The CLS and the CMLS share one input stage and one output stage (`hoplib/shifter.py`), so they differ only in their core. The CMLS adds a series pmos between each cross-coupled pmos and its internal node, gated by the same input as the nmos below that node. The tie cells drive their output from a transistor whose gate is held by a diode-connected device, so that no gate in the cell is tied straight to a rail. The clock buffer's nmos are sized for equal rising and falling delays into 50 fF at the typ, slow and cold corners on the schematic.
 
-hop_clkinvl_2 takes its nmos source down to the VSS rail on Metal2, past the VDDL pmos below it. The Via1 that lands on the rail must keep half a spacing from the cell edge and the Metal1 spacing from the pmos contacts, so its pmos fingers are 0.57 um wide instead of the band's 0.73 um.
+hop_clkinvl_2 takes its nmos source down to the VSS rail on Metal2, past the VDDL pmos below it. The Via1 that lands on the rail keeps half a spacing from the cell edge, so its Metal1 pad reaches 0.395 um, and the generator leaves out the lowest contact of the two outer pmos columns to keep M1.b from it. The pmos keep the band's 0.73 um fingers.
 
 The second release adds a bypass-enabled shifter, a level-shifting latch, a level-shifting clock gate, a glitch-free clock mux, a level-shifting synchroniser and a plain clock gate, and the third a clock-crossing block built from them.
 
@@ -74,7 +74,7 @@ The views in `views/` are committed, and signoff's rebuilt check compares them w
 
 The project needs the machine's sign-off command, `signoff`, which is not part of this repository. `make test` runs `signoff run signoff/hop.toml`, and the report lands in `build/signoff/hop/report.json`. The last line of the run is the verdict, and only SIGNOFF PASS means that the library is signed off. SIGNOFF OPEN means that every failure stands on the pending list, `signoff/pending`, with its reason. Both exit with 0, and SIGNOFF FAIL or SIGNOFF ERROR fails `make test`. CI prints that list at the end of every run, and no release is cut while it holds a row.
 
-`signoff/hop.toml` lists the cells, paths, benches and faults, and it includes the locked specification `signoff/hop.limits.toml`. Its logic check simulates every cell that has an output at the typ, slow and cold corners and holds it to `cells/NAME/function.v`. The shifters' input A is driven between 0 and VDDL there, and the output Y of hop_clkinvl_2 is judged against VDDL, not VDD (the `levels` of each `[[cell]]`). The locked file is copied from the shared lock with the command below, run from the repository root, and it is never edited. signoff's lock check compares the copy with the lock on every run.
+`signoff/hop.toml` lists the cells, paths, benches and faults, and it includes the locked specification `signoff/hop.limits.toml`. Its logic check simulates every cell that has an output at the typ, slow and cold corners and holds it to `cells/NAME/function.v`. The shifters' input A and the input A of hop_clkinvl_2 are driven between 0 and VDDL there, and the output Y of hop_clkinvl_2 is judged against VDDL, not VDD (the `levels` of each `[[cell]]`). hop_clkbuf_8 is extracted with wire resistance (`parasitics = "rc"`), so that its balanced edges are judged with its wiring. The locked file is copied from the shared lock with the command below, run from the repository root, and it is never edited. signoff's lock check compares the copy with the lock on every run.
 
 ```sh
 rsync -rl --exclude pending ../shared/lock/ .
@@ -153,7 +153,7 @@ A wire statement fixes a wire, via or pin that you do not want to leave to the r
 | `pin NET` | the pin of a signal port, placed automatically |
 | `pin NET COLUMN:LEVEL` | the pin at that point, which must be the crossing of a Metal1 signal track and a Metal2 track (`m2:t5`) |
 
-Every signal port needs a `pin` statement, and the supply pins are labelled by the generator. An automatic pin is placed where the net's Metal1 covers a crossing of a Metal1 signal track and a Metal2 track, or reaches one with a short stub. Where it cannot, the cell is routed again with the pin as a terminal.
+Every signal port needs a `pin` statement, and the supply pins are labelled by the generator. Where a wire or via of one net comes within M1.b of a contact strip of another net, the generator leaves out the contacts of that strip nearest to it until the strip keeps M1.b, and refuses the stick if no contact can stay. The diffusion is drawn in full and contacted over the rest of its height. An automatic pin is placed where the net's Metal1 covers a crossing of a Metal1 signal track and a Metal2 track, or reaches one with a short stub. Where it cannot, the cell is routed again with the pin as a terminal.
 
 This inverter is a test case of the generator (`tests/cases/inv.txt`, with its netlist `tests/cases/inv.spice`). The `o` joins the two gates and places their poly contact, the router joins the two Y contacts, and both pins are placed automatically.
 
@@ -184,7 +184,7 @@ pl  tap  .  .
 
 `hoplib/layout.py` draws a cell from its stick diagram and netlist (`make` runs `.venv/bin/python -m hoplib.layout STICK NETLIST GDS`). Device sizes come from the schematic, never from the stick. The generator checks the stick against the schematic, places the columns at the least spacing that their gate lengths allow and centres them in the cell. It places the kit's SG13_dev `nmos` and `pmos` PCells and draws the gaps, supply contacts, taps and the stick's own wires. It then draws the template: the VSS and VDD rails, both NWells, both pSD bands, the Metal3 VDDL strap and the prBoundary.
 
-What the stick leaves open is routed on Metal1 and Metal2 by the project's own negotiated-congestion router (`hoplib/route.py`). It routes on a grid of the stick's columns and the Metal2 tracks, and adds poly contacts to gates where it needs them. Pieces under the least metal area are grown until they meet it, and notches within one net are filled. The generator then checks spacing, notches, least areas, shorts and opens on what it drew.
+What the stick leaves open is routed on Metal1 and Metal2 by the project's own negotiated-congestion router (`hoplib/route.py`). It routes on a grid of the stick's columns and the Metal2 tracks, and adds poly contacts to gates where it needs them. Pieces under the least metal area are grown until they meet it, and notches within one net are filled. A rail or strap piece that runs from one cell edge to the other continues into the next cell, so its area is left to the row. The generator then checks spacing, notches, least areas, shorts and opens on what it drew.
 
 The router's result is committed with the cell as `cells/NAME/routes.txt`, a generated file that carries a digest of the stick, the netlist and the generator. `make` draws the cell from it where the digest matches and routes again only where it does not, which takes minutes for the CMLS. After a change to a stick, a schematic or the generator, run `make routes` and commit the new files.
 

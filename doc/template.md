@@ -37,7 +37,7 @@ The picture shows hop_lscls_1 with the sizes of `results/sizing.md`. It was made
 
 Rows alternate R0 and MX. Two rows that share a VSS rail also share one VDDL NWell, and two rows that share a VDD rail share one VDD NWell. Every row cell draws both NWells, both pSD bands and the VDDL strap across its full width, even where it holds no device, so that any two cells abut and the wells and the strap run unbroken to the tap cells.
 
-A one-site cell (hop_fill_1) draws its strap 0.30 um wide, because 0.48 by 0.20 um of Metal3 is under the least Metal3 area of 0.144 um2 (M3.d). The strap is widened only as far as that rule needs, and it still runs on y = 0.84 across the full cell width. Its two NWells are 0.48 um wide on their own, under the least NWell width (NW.a), so hop_fill_1 is DRC clean only beside other row cells, which is how every filler is placed.
+A rail or strap piece runs from one cell edge to the other and continues into the next cell, so its area is judged in the row. The strap of hop_fill_1 (0.48 by 0.20 um) is under the least Metal3 area of 0.144 um2 (M3.d) on its own, and its two NWells are under the least NWell width (NW.a), so hop_fill_1 is DRC clean only beside other row cells, which is how every filler is placed. The strap keeps its 0.20 um width there too, because a wider strap would come closer than M3.b to a Metal3 wire that a block router laid on the next track before the fill went in.
 
 ## Active bands
 
