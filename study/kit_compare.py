@@ -553,8 +553,24 @@ def pair_lines(pair, results, areas, views, extracted):
 
 
 def resistors(path):
-    """Count the resistors of an extracted netlist, which signoff writes only for a cell with parasitics = "rc"."""
-    return sum(1 for line in Path(path).read_text().splitlines() if line[:1] in ("R", "r"))
+    """Count the wire resistors of an extracted netlist, which signoff writes only for a cell with parasitics = "rc".
+
+    A floating well gets a 1e15 ohm resistor to ground for the simulator, which is no wire."""
+    count = 0
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if line[:1] not in ("R", "r") or len(words) < 4:
+            continue
+        value = SPICE_VALUE.fullmatch(words[3].lower())
+        if value is None:
+            raise BenchError(f"{path}: cannot read the resistor value in '{line.strip()}'")
+        if float(value.group(1)) * SPICE_SCALE.get(value.group(2) or "", 1.0) < 1e9:
+            count += 1
+    return count
+
+
+SPICE_VALUE = re.compile(r"([-+0-9.e]+)(meg|[tgkmunpf])?(ohm)?")
+SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
 def parasitics_text(pairs, extracted):

@@ -232,3 +232,16 @@ def test_bench_stops_on_a_kit_cell_that_the_kit_lacks(tmp_path):
     assert done.returncode == 1
     assert "holds no subcircuit nokit_buf_8" in done.stderr
     assert not (tmp_path / "results").exists()
+
+
+# Wire resistors of an extracted netlist
+
+def test_wire_resistors_are_counted_and_a_well_tie_is_not():
+    count = bench.resistors(CASES / "kit_resistors.spice")
+    print(f"{count} wire resistors")
+    assert count == 2
+
+
+def test_a_resistor_value_that_cannot_be_read_fails():
+    with pytest.raises(bench.BenchError, match="cannot read the resistor value"):
+        bench.resistors(CASES / "kit_resistors_garbled.spice")
