@@ -22,3 +22,5 @@ Both runs gave back the committed routes line for line.
 For commit a03d7b4, `make routes` routed the tap, the CLS and the CMLS again because the template had changed. It took 7.9 minutes of wall time in one process, while other simulations shared the machine, and gave back the committed routes with only their input digests changed.
 
 For commit d07216e, `make routes` routed every cell again because the generator had changed (an empty stick takes no room, and a one-site cell gets a wider strap). It took 8.7 minutes of wall time, almost all of it the CMLS, while a DRC run shared the machine. The new cells route in seconds: hop_clkbuf_8 took 2.4 s and hop_clkinvl_2 1.0 s on one core.
+
+For commit 7cff55f, `make -j8 routes` routed every cell again because the generator had changed (a strap that runs edge to edge is judged in the row, and contacts beside a stick's own via are dropped). It took 8.1 minutes of wall time, almost all of it the CMLS on one core.
