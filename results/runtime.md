@@ -1,14 +1,14 @@
 # Run time
 
-The stage times below were printed by `.ci/run` on a clean clone of commit b41475e, run with an empty HOME on the 8-core development machine. The build drew every cell from its committed routes.
+The stage times below were printed by `.ci/run` on a clean clone of commit b5b0973, run with an empty HOME on the 8-core development machine. The build drew every cell from its committed routes.
 
 | Stage | Time (s) |
 |---|---|
-| Environments (`make environments`: `.venv` and `.venv-hdl` from the package registry) | 72 |
-| Build (`make -j8 all`: netlists, layouts, LEF, the abutment array) | 7 |
-| Unit tests (`make unit`, 198 tests) | 45 |
-| Sign-off (`signoff run signoff/hop.toml`) | 47 |
-| Whole `.ci/run`, with the apt check | 171 |
+| Environments (`make environments`: `.venv` and `.venv-hdl` from the package registry) | 48 |
+| Build (`make -j8 all`: netlists, layouts, LEF, the abutment array) | 4 |
+| Unit tests (`make unit`, 199 tests) | 33 |
+| Sign-off (`signoff run signoff/hop.toml`) | 31 |
+| Whole `.ci/run`, with the apt check | 116 |
 
 Without committed routes, or after a change to a stick, a schematic or the generator, the router runs again. Routing each cell from scratch on one core (`.venv/bin/python -m hoplib.layout cells/NAME/stick.txt build/views/spice/NAME.spice OUT.gds --write-routes OUT.txt`, at commit 96b5bc9) took:
 
