@@ -123,13 +123,12 @@ def fits(cell, tap_sites):
 
 
 def place_row(cells, tap_sites):
-    """Places a row from left to right, with a tap before every cell that would leave the last tap too far."""
+    """Places a row from left to right, with a tap before every cell that would leave the last tap too far.
+
+    build() has refused every cell that does not fit between two taps."""
     row = [Placed(TAP, 0, tap_sites)]
     last_tap, site = row[0].centre, tap_sites
     for cell in cells:
-        if not fits(cell, tap_sites):
-            raise ValueError(f"{cell.name} does not fit between two taps")
-
         # Insert a tap where the next one would come too late
         if (site + cell.sites + tap_sites / 2) * SITE - last_tap > TAP_SPACING:
             row.append(Placed(TAP, site, tap_sites))

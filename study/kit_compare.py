@@ -4,7 +4,6 @@ import argparse
 import csv
 import math
 import multiprocessing
-import os
 import re
 import subprocess
 import sys
@@ -16,11 +15,9 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from hoplib import spice  # noqa: E402
+from hoplib.kit import KIT, MODELS, commit, spiceinit  # noqa: E402
 from hoplib.errors import StickError  # noqa: E402
 
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-MODELS = KIT / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
-OSDI = KIT / "libs.tech" / "ngspice" / "osdi"
 KIT_SPICE = KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 KIT_LEF = KIT / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_stdcell.lef"
 VIEWS = ROOT / "views"
@@ -281,11 +278,6 @@ def deck(run, includes):
     return "\n".join(lines)
 
 
-def spiceinit():
-    lines = [f"osdi {OSDI / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
-    return "\n".join(["set num_threads=1", *lines, ""])
-
-
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -401,12 +393,6 @@ def ratios(hop, kit):
 
 def number(value, digits):
     return "" if value is None else f"{value:.{digits}f}"
-
-
-def commit():
-    done = subprocess.run(["git", "describe", "--always", "--dirty=, with uncommitted changes"], cwd=ROOT,
-                          capture_output=True, text=True)
-    return done.stdout.strip() if done.returncode == 0 else "none (the repository had no commit)"
 
 
 def pair_rows(pair, results, views, extracted):

@@ -19,12 +19,10 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from tech import template  # noqa: E402
+from hoplib.kit import MODELS, commit, spiceinit  # noqa: E402
 
 RUNS = ROOT / "build" / "runs" / "sizing"
 LIMITS = ROOT / "signoff" / "hop.limits.toml"
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-MODELS = KIT / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
-OSDI = KIT / "libs.tech" / "ngspice" / "osdi"
 
 PERIOD = 10e-9
 CYCLES = 4
@@ -368,11 +366,6 @@ def bench_deck(dut_text, dut_name, point, output):
     ])
 
 
-def spiceinit():
-    lines = [f"osdi {OSDI / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
-    return "\n".join(["set num_threads=1", *lines, ""])
-
-
 def simulate(dut_text, dut_name, point, folder):
     """Run one bench in folder and return its measurements."""
     folder = Path(folder)
@@ -667,12 +660,6 @@ BENCH_TEXT = (
     "The transient runs with a 20 ps maximum step, and `tests/test_sizing.py` holds the bench's delays and energy "
     "to a hand calculation on a switch-and-capacitor cell within 3 %."
 )
-
-
-def commit():
-    done = subprocess.run(["git", "describe", "--always", "--dirty=, with uncommitted changes"], cwd=ROOT,
-                          capture_output=True, text=True)
-    return done.stdout.strip() if done.returncode == 0 else "none (the repository had no commit)"
 
 
 def number(value, digits=0):

@@ -254,7 +254,7 @@ signoff run signoff/hop.toml --only faults
 |---|---|
 | `tech/` | row template, rule values by the kit's rule names, layer numbers |
 | `cells/NAME/` | schematic and stick diagram of one cell, and the cell list of hop_array |
-| `hoplib/` | stick reader, layout generator, router, LEF writer, netlist reader and writer, shifter schematics |
+| `hoplib/` | stick reader, layout generator, router, LEF writer, netlist reader and writer, cell and shifter schematics, abutment array, the kit paths and run set-up that the studies share |
 | `study/` | shifter sizing search, kit comparison bench |
 | `views/` | committed SPICE and LEF views, each marked as generated with its generator's name |
 | `signoff/` | `hop.toml`, the locked `hop.limits.toml`, and `pending` |
