@@ -22,6 +22,7 @@ from tech import template  # noqa: E402
 from hoplib.kit import MODELS, commit, spiceinit  # noqa: E402
 
 RUNS = ROOT / "build" / "runs" / "sizing"
+CLOCK_INVERTER = ROOT / "views" / "spice" / "hop_clkinvl_2.spice"
 LIMITS = ROOT / "signoff" / "hop.limits.toml"
 
 PERIOD = 10e-9
@@ -331,8 +332,15 @@ def inverter(name, nmos_w, pmos_w, fingers):
     ])
 
 
+def clock_inverter():
+    """Return the committed schematic netlist of hop_clkinvl_2, the chain's load and last driver."""
+    if not CLOCK_INVERTER.is_file():
+        raise SimulationError(f"{CLOCK_INVERTER}: the clock inverter's netlist is missing")
+    return CLOCK_INVERTER.read_text()
+
+
 def bench_deck(dut_text, dut_name, point, output):
-    """Return a deck: A driven through two VDDL inverters, X loaded by a VDDL clock inverter and 2 fF."""
+    """Return a deck: A driven through two VDDL inverters, X loaded by hop_clkinvl_2 and 2 fF."""
     process, temperature = point.process, point.temp
     high = PERIOD / 2 - INPUT_EDGE
     return "\n".join([
@@ -341,16 +349,15 @@ def bench_deck(dut_text, dut_name, point, output):
         f".temp {temperature}",
         dut_text.strip(),
         inverter("tb_inv_1", 0.50, 0.82, 1),
-        # stand-in for hop_clkinvl_2, also the last driver stage
-        inverter("tb_clkinvl_2", 1.00, 1.64, 2),
+        clock_inverter().strip(),
         f"VVDD vdd 0 {point.vdd}",
         f"VVDDL vddl 0 {point.vddl}",
         f"VTB vddlt 0 {point.vddl}",
         f"VIN in 0 PULSE(0 {point.vddl} 1n {INPUT_EDGE} {INPUT_EDGE} {high} {PERIOD})",
         "Xdrive1 in an vddlt 0 tb_inv_1",
-        "Xdrive2 an a vddlt 0 tb_clkinvl_2",
+        "Xdrive2 an a vdd vddlt 0 hop_clkinvl_2",
         f"Xdut a x vdd vddl 0 {dut_name}",
-        "Xload x y vddlt 0 tb_clkinvl_2",
+        "Xload x y vdd vddlt 0 hop_clkinvl_2",
         "Cx x 0 2f",
         ".control",
         "set num_threads=1",
@@ -422,6 +429,10 @@ class Cell:
     name: str
     kind: str
 
+    @property
+    def fingers(self):
+        return _FINGERS.setdefault(self.name, drawn_fingers(self))
+
     def devices(self):
         from hoplib.shifter import devices
         return devices(self.kind)
@@ -437,19 +448,30 @@ class Cell:
 
 
 CELLS = (Cell("hop_lscls_1", "cls"), Cell("hop_lscmls_1", "cmls"))
+_FINGERS = {}
 
 
 def snap(value, step=0.01):
     return round(round(value / step) * step, 3)
 
 
+def drawn_fingers(cell):
+    """Return {device: fingers} of the committed netlist, which the cell's stick draws."""
+    return {device: fingers for device, (_, _, fingers) in committed_sizes(cell)[1].items()}
+
+
+def widest(device, cell, bands):
+    """Return the widest total width of a device inside its drawn fingers."""
+    return min(RANGES[device][0], cell.fingers[device] * template.FINGER_LIMIT[bands[device]])
+
+
 def decode(vector, bands, cell):
-    """Turn {device: (log width, length)} into {device: (w_total, l, ng)} on the 10 nm grid."""
+    """Turn {device: (log width, length)} into {device: (w_total, l, ng)} on the 10 nm grid, in the drawn fingers."""
     sizes = {}
     for device, (log_width, length) in vector.items():
         limit = template.FINGER_LIMIT[bands[device]]
         width = math.exp(log_width)
-        fingers = max(1, math.ceil(width / limit - 1e-9))
+        fingers = cell.fingers[device]
         finger = min(limit, max(MIN_WIDTH, snap(width / fingers)))
         length = min(LENGTH_LIMIT[cell.name], max(MIN_LENGTH, snap(length)))
         sizes[device] = (snap(finger * fingers), length, fingers)
@@ -483,10 +505,11 @@ def gate_area(sizes):
 
 def random_vector(rng, cell):
     vector = {}
+    bands = cell.bands()
     for device in cell.devices():
-        widest, longest = RANGES[device]
-        longest = min(longest, LENGTH_LIMIT[cell.name])
-        vector[device] = (rng.uniform(math.log(MIN_WIDTH), math.log(widest)), rng.uniform(MIN_LENGTH, longest))
+        longest = min(RANGES[device][1], LENGTH_LIMIT[cell.name])
+        top = widest(device, cell, bands)
+        vector[device] = (rng.uniform(math.log(MIN_WIDTH), math.log(top)), rng.uniform(MIN_LENGTH, longest))
     return vector
 
 
@@ -494,8 +517,7 @@ def start_vector(cell):
     """Return the first candidate: strong core nmos, weak core pmos, 0.5 um elsewhere."""
     vector = {}
     for device in cell.devices():
-        widest, longest = RANGES[device]
-        longest = min(longest, LENGTH_LIMIT[cell.name])
+        longest = min(RANGES[device][1], LENGTH_LIMIT[cell.name])
         if device in ("mn1", "mn2"):
             vector[device] = (math.log(1.18), MIN_LENGTH)
         elif device in ("mp1", "mp2"):
@@ -508,11 +530,12 @@ def start_vector(cell):
 def mutate(vector, rng, sigma, cell):
     child = dict(vector)
     devices = list(child)
+    bands = cell.bands()
     for device in rng.sample(devices, rng.randint(1, 4)):
-        widest, longest = RANGES[device]
-        longest = min(longest, LENGTH_LIMIT[cell.name])
+        longest = min(RANGES[device][1], LENGTH_LIMIT[cell.name])
         log_width, length = child[device]
-        log_width = min(math.log(widest), max(math.log(MIN_WIDTH), log_width + rng.gauss(0, sigma)))
+        top = math.log(widest(device, cell, bands))
+        log_width = min(top, max(math.log(MIN_WIDTH), log_width + rng.gauss(0, sigma)))
         if longest > MIN_LENGTH:
             length = min(longest, max(MIN_LENGTH, length + rng.gauss(0, sigma * 0.3)))
         child[device] = (log_width, length)
@@ -546,18 +569,33 @@ def delay_ratio(results, spec):
     return max(ratios)
 
 
-def score(cell, sizes, results, spec):
-    """Return a sortable score: full swing first, then the CMLS delay goal, then gate area.
+def skew_ratio(results, spec):
+    """Return the worst skew magnitude over its bound, across the points that have one."""
+    ratios = [abs(result["skew_ps"]) / spec.skew_bound(point) for point, result in results.items() if spec.skew_bound(point)]
+    if not ratios:
+        raise SpecificationError("no simulated point has a skew bound")
+    return max(ratios)
 
-    The delay ratio is binned to DELAY_BIN, so that gate area decides between sizings of the same delay.
+
+def goal_ratio(cell, results, spec):
+    """Return how far a full-swing candidate is from its goals: balanced edges for both, and delay for the CMLS."""
+    ratio = skew_ratio(results, spec)
+    if cell.kind == "cmls":
+        ratio = max(ratio, delay_ratio(results, spec))
+    return ratio
+
+
+def score(cell, sizes, results, spec):
+    """Return a sortable score: full swing first, then the skew and delay goals, then gate area.
+
+    The goal ratio is binned to DELAY_BIN, so that gate area decides between sizings in the same bin.
     """
     missed = shortfall(results, spec)
     if missed > 0:
         return (2, missed, 0.0)
-    if cell.kind == "cmls":
-        ratio = delay_ratio(results, spec)
-        if ratio > DELAY_GOAL:
-            return (1, math.ceil(ratio / DELAY_BIN) * DELAY_BIN, gate_area(sizes))
+    ratio = goal_ratio(cell, results, spec)
+    if ratio > DELAY_GOAL:
+        return (1, math.ceil(ratio / DELAY_BIN) * DELAY_BIN, gate_area(sizes))
     return (0, 0.0, gate_area(sizes))
 
 
@@ -652,7 +690,8 @@ BAND_NAMES = {"pl": "VDDL pmos", "n": "nmos", "ph": "VDD pmos"}
 FIELDS = ("swing_pct", "high_pct", "low_pct", "rise_ps", "fall_ps", "skew_ps", "energy_vdd_fj", "energy_vddl_fj")
 BENCH_TEXT = (
     "In the testbench, A is driven by two VDDL inverters from an ideal 100 MHz pulse (50 ps edges), "
-    "and X is loaded by a stand-in for `hop_clkinvl_2` (a VDDL inverter, nmos 2 x 0.50/0.13, pmos 2 x 0.82/0.13) and 2 fF. "
+    "and X is loaded by the committed schematic of `hop_clkinvl_2` (nmos 2 x 0.50/0.13, pmos 2 x 0.73/0.13, on VDDL) and 2 fF. "
+    "The second driver is the same cell. "
     f"Each run lasts {CYCLES} cycles, and the first cycle is not measured. "
     "The swing is the worse of the high and the low level of X, taken just before each input edge, in % of VDD. "
     "Delays run from A at VDDL/2 to X at VDD/2, and each is the worst over the measured edges. "
@@ -687,16 +726,20 @@ def write_csv(path, finals, spec, command):
 def search_lines(facts, spec):
     delays = ", ".join(f"{bound:.0f} ps at {corner}, VDD {vdd:.2f} V and VDDL {vddl:.2f} V"
                        for (corner, vdd, vddl), bound in spec.delay_bounds.items())
+    skews = ", ".join(f"{bound:.0f} ps at {corner}, VDD {vdd:.2f} V and VDDL {vddl:.2f} V"
+                      for (corner, vdd, vddl), bound in spec.skew_bounds.items()
+                      if any(spec.key(point) == (corner, vdd, vddl) for point in spec.gated))
     return [
         f"The search scored every candidate at the {len(spec.gated)} gated points at once. "
         f"A candidate passed when X reached the swing of its row at every point and each edge of X crossed VDD/2 within "
         f"{SETTLE_LIMIT_PS / 1000:.1f} ns, half of the half period, to leave room for layout parasitics and mismatch. "
-        f"Among passing candidates, the CMLS was then driven to {DELAY_GOAL:.1f} times its delay bounds on the worse edge "
-        f"({delays}), and both cells were then driven to the least gate area. "
-        f"Delay ratios are rounded up to steps of {DELAY_BIN:.3f}, so that area decides between sizings in the same step. "
-        "The CLS was scored on full swing and area alone. "
-        f"Finger widths and lengths are on a 10 nm grid, the nmos fingers are held to {FINGER_BUDGET['hop_lscls_1']} (CLS) "
-        f"and {FINGER_BUDGET['hop_lscmls_1']} (CMLS), and each band's estimated span to the same number of minimum columns.",
+        f"Among passing candidates, both cells were then driven to {DELAY_GOAL:.1f} times their skew bounds "
+        f"({skews}), the CMLS also to {DELAY_GOAL:.1f} times its delay bounds on the worse edge ({delays}), "
+        "and both cells were then driven to the least gate area. "
+        f"The worse of these ratios is rounded up to steps of {DELAY_BIN:.3f}, so that area decides between sizings in the same step. "
+        "The CLS has no skew row of its own, so the CMLS's bound stands in as its balance goal. "
+        "Every device keeps the finger count of the drawn cell, so that the committed sticks still hold it, "
+        "and finger widths and lengths are on a 10 nm grid.",
         "",
         "| Item | Value |",
         "|---|---|",
@@ -836,7 +879,7 @@ def score_text(score):
     if tier == 2:
         return f"short of the pass rules by {value:.3f}"
     if tier == 1:
-        return f"CMLS delay at {value:.3f} of its bounds, gate area {area:.3f} um2"
+        return f"skew or delay at {value:.3f} of its bounds, gate area {area:.3f} um2"
     return f"gate area {area:.3f} um2"
 
 

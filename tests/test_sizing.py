@@ -256,7 +256,11 @@ def test_strictest_swing_bound_wins_in_either_order(tmp_path, order):
 
 def full_results(spec, delays=None):
     delays = delays or {}
-    return {point: {"swing_pct": 100.0, "rise_ps": delays.get(spec.key(point), 100.0), "fall_ps": 10.0} for point in spec.gated}
+    results = {}
+    for point in spec.gated:
+        delay = delays.get(spec.key(point), 100.0)
+        results[point] = {"swing_pct": 100.0, "rise_ps": delay, "fall_ps": delay, "skew_ps": 0.0}
+    return results
 
 
 @pytest.mark.parametrize("worst", [("typ", 1.2, 0.65), ("cold", 1.32, 0.65)])
@@ -273,6 +277,45 @@ def test_delay_goal_just_past_and_inside(step, tier):
     key = ("cold", 1.32, 0.65)
     results = full_results(SPEC, {key: (sizing.DELAY_GOAL + step) * SPEC.delay_bounds[key]})
     assert sizing.score(cell, sizes, results, SPEC)[0] == tier
+
+
+@pytest.mark.parametrize("worst", ["typ", "cold"])
+def test_skew_ratio_is_the_worst_point(worst):
+    results = full_results(SPEC)
+    for point, result in results.items():
+        if SPEC.skew_bound(point):
+            magnitude = 0.9 if point.corner == worst else 0.3
+            result["skew_ps"] = -magnitude * SPEC.skew_bound(point)
+    assert sizing.skew_ratio(results, SPEC) == pytest.approx(0.9)
+
+
+@pytest.mark.parametrize("kind", ["cls", "cmls"])
+@pytest.mark.parametrize("step, tier", [(0.002, 1), (-0.002, 0)])
+def test_skew_goal_just_past_and_inside(kind, step, tier):
+    cell = sizing.Cell(f"hop_ls{kind}_1", kind)
+    sizes = {device: (0.15, 0.13, 1) for device in ("mn1", "mn2")}
+    results = full_results(SPEC)
+    point = next(point for point in results if SPEC.skew_bound(point))
+    results[point]["skew_ps"] = (sizing.DELAY_GOAL + step) * SPEC.skew_bound(point)
+    assert sizing.score(cell, sizes, results, SPEC)[0] == tier
+
+
+@pytest.mark.parametrize("order", ["skew worse", "delay worse"])
+def test_cmls_goal_is_the_worse_of_skew_and_delay(order):
+    cell = sizing.Cell("hop_lscmls_1", "cmls")
+    key = ("typ", 1.2, 0.65)
+    skew, delay = (0.95, 0.85) if order == "skew worse" else (0.85, 0.95)
+    results = full_results(SPEC, {key: delay * SPEC.delay_bounds[key]})
+    point = next(point for point in results if SPEC.key(point) == key)
+    results[point]["skew_ps"] = skew * SPEC.skew_bound(point)
+    assert sizing.goal_ratio(cell, results, SPEC) == pytest.approx(0.95)
+
+
+def test_cls_goal_ignores_delay():
+    cell = sizing.Cell("hop_lscls_1", "cls")
+    key = ("typ", 1.2, 0.65)
+    results = full_results(SPEC, {key: 5 * SPEC.delay_bounds[key]})
+    assert sizing.goal_ratio(cell, results, SPEC) == 0.0
 
 
 BROKEN = [

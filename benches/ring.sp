@@ -1,0 +1,60 @@
+* hop ring bench: CLS and CMLS rings of nine shifter and hop_clkinvl_2 stages
+
+* Supplies
+Vvdd vdd 0 {vdd}
+Vvddl vddl 0 {vddl}
+Vcls_vddl cls_vddl 0 {vddl}
+Vcmls_vddl cmls_vddl 0 {vddl}
+
+* CLS ring
+Xcls_shift1 cls_a1 cls_x1 vdd cls_vddl 0 hop_lscls_1
+Xcls_invert1 cls_x1 cls_a2 vdd vddl 0 hop_clkinvl_2
+Xcls_shift2 cls_a2 cls_x2 vdd cls_vddl 0 hop_lscls_1
+Xcls_invert2 cls_x2 cls_a3 vdd vddl 0 hop_clkinvl_2
+Xcls_shift3 cls_a3 cls_x3 vdd cls_vddl 0 hop_lscls_1
+Xcls_invert3 cls_x3 cls_a4 vdd vddl 0 hop_clkinvl_2
+Xcls_shift4 cls_a4 cls_x4 vdd cls_vddl 0 hop_lscls_1
+Xcls_invert4 cls_x4 cls_a5 vdd vddl 0 hop_clkinvl_2
+Xcls_shift5 cls_a5 cls_x5 vdd cls_vddl 0 hop_lscls_1
+Xcls_invert5 cls_x5 cls_a6 vdd vddl 0 hop_clkinvl_2
+Xcls_shift6 cls_a6 cls_x6 vdd cls_vddl 0 hop_lscls_1
+Xcls_invert6 cls_x6 cls_a7 vdd vddl 0 hop_clkinvl_2
+Xcls_shift7 cls_a7 cls_x7 vdd cls_vddl 0 hop_lscls_1
+Xcls_invert7 cls_x7 cls_a8 vdd vddl 0 hop_clkinvl_2
+Xcls_shift8 cls_a8 cls_x8 vdd cls_vddl 0 hop_lscls_1
+Xcls_invert8 cls_x8 cls_a9 vdd vddl 0 hop_clkinvl_2
+Xcls_shift9 cls_a9 cls_x9 vdd cls_vddl 0 hop_lscls_1
+Xcls_invert9 cls_x9 cls_a1 vdd vddl 0 hop_clkinvl_2
+
+* CMLS ring
+Xcmls_shift1 cmls_a1 cmls_x1 vdd cmls_vddl 0 hop_lscmls_1
+Xcmls_invert1 cmls_x1 cmls_a2 vdd vddl 0 hop_clkinvl_2
+Xcmls_shift2 cmls_a2 cmls_x2 vdd cmls_vddl 0 hop_lscmls_1
+Xcmls_invert2 cmls_x2 cmls_a3 vdd vddl 0 hop_clkinvl_2
+Xcmls_shift3 cmls_a3 cmls_x3 vdd cmls_vddl 0 hop_lscmls_1
+Xcmls_invert3 cmls_x3 cmls_a4 vdd vddl 0 hop_clkinvl_2
+Xcmls_shift4 cmls_a4 cmls_x4 vdd cmls_vddl 0 hop_lscmls_1
+Xcmls_invert4 cmls_x4 cmls_a5 vdd vddl 0 hop_clkinvl_2
+Xcmls_shift5 cmls_a5 cmls_x5 vdd cmls_vddl 0 hop_lscmls_1
+Xcmls_invert5 cmls_x5 cmls_a6 vdd vddl 0 hop_clkinvl_2
+Xcmls_shift6 cmls_a6 cmls_x6 vdd cmls_vddl 0 hop_lscmls_1
+Xcmls_invert6 cmls_x6 cmls_a7 vdd vddl 0 hop_clkinvl_2
+Xcmls_shift7 cmls_a7 cmls_x7 vdd cmls_vddl 0 hop_lscmls_1
+Xcmls_invert7 cmls_x7 cmls_a8 vdd vddl 0 hop_clkinvl_2
+Xcmls_shift8 cmls_a8 cmls_x8 vdd cmls_vddl 0 hop_lscmls_1
+Xcmls_invert8 cmls_x8 cmls_a9 vdd vddl 0 hop_clkinvl_2
+Xcmls_shift9 cmls_a9 cmls_x9 vdd cmls_vddl 0 hop_lscmls_1
+Xcmls_invert9 cmls_x9 cmls_a1 vdd vddl 0 hop_clkinvl_2
+
+* Start both rings from a low first node
+.ic v(cls_a1)=0 v(cmls_a1)=0
+
+.control
+set wr_vecnames
+set wr_singlescale
+option numdgt=9
+tran 50p 200n
+wrdata ring.txt v(cls_a1) v(cmls_a1) v(cls_vddl) v(cmls_vddl)
+quit
+.endc
+.end

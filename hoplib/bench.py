@@ -1,0 +1,322 @@
+# Chain and ring bench figures
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+KINDS = ("cls", "cmls")
+PERIOD = 10e-9
+CHAIN_STAGES = 8
+RING_STAGES = 9
+
+# Every stage of the slowest chain has taken its first edge by 30 ns, so measure from there
+CHAIN_SETTLE = 30e-9
+# Stage 1 is driven from the ideal clock, so its edges are not measured
+TIMED_STAGES = range(2, CHAIN_STAGES + 1)
+SAMPLE_GUARD = 100e-12
+
+# The first period of a ring is its start from the initial condition, so it is not measured
+RING_PERIODS = 2
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# Reading
+
+def read_table(path, required=()):
+    """Read an ngspice wrdata file with one scale column and vector names in its header."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: no simulation output")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise BenchError(f"{path}: empty simulation output")
+
+    header = [name.lower() for name in lines[0].split()]
+    if not header or header[0] != "time":
+        raise BenchError(f"{path}: header does not start with time")
+    missing = [name for name in required if name not in header]
+    if missing:
+        raise BenchError(f"{path}: no column for {', '.join(missing)}")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(header):
+            raise BenchError(f"{path}:{number}: expected {len(header)} columns, got {len(fields)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise BenchError(f"{path}:{number}: {error}") from None
+    data = np.array(rows)
+    if len(data) < 10:
+        raise BenchError(f"{path}: only {len(data)} time points")
+    if not np.all(np.isfinite(data)):
+        raise BenchError(f"{path}: non-finite values")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise BenchError(f"{path}: time is not increasing")
+    return {name: data[:, index] for index, name in enumerate(header)}
+
+
+# Edges and levels
+
+def crossings(time, values, level, rising):
+    """Return the times at which values cross level in one direction, linearly interpolated."""
+    above = values >= level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = values[index], values[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def edges(time, values, level, start):
+    """Return [(time, rising)] of every crossing of level at or after start, in order."""
+    found = [(t, True) for t in crossings(time, values, level, True)]
+    found += [(t, False) for t in crossings(time, values, level, False)]
+    return sorted(item for item in found if item[0] >= start)
+
+
+def edge_delays(time, a, x, a_level, x_level, start, inverting=False):
+    """Return {rising: [delays]} from each edge of a to the first edge of x before the next edge of a.
+
+    Rising names the edge of x. An edge of a without a later edge of a is not timed, and an edge of a
+    that x does not follow in time reads as infinite.
+    """
+    inputs = edges(time, a, a_level, start)
+    delays = {True: [], False: []}
+    for index, (begin, rising) in enumerate(inputs[:-1]):
+        end = inputs[index + 1][0]
+        out_rising = rising != inverting
+        out = crossings(time, x, x_level, out_rising)
+        out = out[(out > begin) & (out <= end)]
+        delays[out_rising].append(out[0] - begin if len(out) else math.inf)
+    if not delays[True] or not delays[False]:
+        raise BenchError("the input has no rising or no falling edge to time after the settling time")
+    return delays
+
+
+def levels(time, a, x, a_level, x_high, start):
+    """Return (high, low) margins of x in fractions of x_high, sampled just before each edge of a.
+
+    x follows a, so it should be low before a rises and high before a falls.
+    """
+    highs, lows = [], []
+    for begin, rising in edges(time, a, a_level, start):
+        level = float(np.interp(begin - SAMPLE_GUARD, time, x)) / x_high
+        if rising:
+            lows.append(1.0 - level)
+        else:
+            highs.append(level)
+    if not highs or not lows:
+        raise BenchError("the input has no rising or no falling edge after the settling time")
+    return min(highs), min(lows)
+
+
+def overshoot(time, x, x_high, start):
+    """Return the largest excursion of x above x_high or below 0 after start, in fractions of x_high, at least 0."""
+    window = x[time >= start]
+    if not len(window):
+        raise BenchError("no output samples after the settling time")
+    return max(0.0, (float(window.max()) - x_high) / x_high, -float(window.min()) / x_high)
+
+
+def energy(time, voltage, current, start, stop):
+    """Return the energy drawn from a supply between start and stop (ngspice's current into the + node is negative)."""
+    window = (time >= start) & (time <= stop)
+    if np.count_nonzero(window) < 2:
+        raise BenchError("no samples in the energy window")
+    return float(-np.trapezoid(voltage[window] * current[window], time[window]))
+
+
+def mean_power(time, voltage, current, start):
+    """Return the mean power drawn from a supply after start."""
+    stop = time[-1]
+    if stop <= start:
+        raise BenchError("the simulation ends before the settling time")
+    return energy(time, voltage, current, start, stop) / (stop - start)
+
+
+def worst(values):
+    """Return the largest value, infinite where any is."""
+    if not values:
+        raise BenchError("nothing to take the worst of")
+    return max(values)
+
+
+# Chain
+
+def chain_columns():
+    names = []
+    for kind in KINDS:
+        names += [f"v({kind}_a{stage})" for stage in range(1, CHAIN_STAGES + 2)]
+        names += [f"v({kind}_x{stage})" for stage in range(1, CHAIN_STAGES + 1)]
+        for supply in ("vdd", "vddl", "low_vdd", "low_vddl", "high_vdd", "high_vddl"):
+            names += [f"v({kind}_{supply})", f"i(v{kind}_{supply})"]
+    return names
+
+
+def supply_level(table, name):
+    """Return the mean level of a supply column, which must be steady."""
+    values = table[name]
+    level = float(np.mean(values))
+    if level <= 0 or np.ptp(values) > 0.01 * level:
+        raise BenchError(f"supply {name} is not a steady positive level")
+    return level
+
+
+def shifter_figures(table, kind):
+    """Return the figures of one chain: delays, skew, swing, overshoot, energy and leakage."""
+    time = table["time"]
+    vdd = supply_level(table, f"v({kind}_vdd)")
+    vddl = supply_level(table, f"v({kind}_vddl)")
+    if time[-1] < CHAIN_SETTLE + PERIOD:
+        raise BenchError(f"the simulation ends at {time[-1]:.3g} s, before one measured cycle")
+
+    # Delays from A to X, and from A to the next stage's A
+    rises, falls, stage = [], [], []
+    for number in TIMED_STAGES:
+        a, x = table[f"v({kind}_a{number})"], table[f"v({kind}_x{number})"]
+        delays = edge_delays(time, a, x, vddl / 2, vdd / 2, CHAIN_SETTLE)
+        rises += delays[True]
+        falls += delays[False]
+        following = table[f"v({kind}_a{number + 1})"]
+        through = edge_delays(time, a, following, vddl / 2, vddl / 2, CHAIN_SETTLE, inverting=True)
+        stage += through[True] + through[False]
+    rise, fall = worst(rises), worst(falls)
+
+    # Levels and excursions of every X
+    highs, lows, beyond = [], [], []
+    for number in range(1, CHAIN_STAGES + 1):
+        a, x = table[f"v({kind}_a{number})"], table[f"v({kind}_x{number})"]
+        high, low = levels(time, a, x, vddl / 2, vdd, CHAIN_SETTLE)
+        highs.append(high)
+        lows.append(low)
+        beyond.append(overshoot(time, x, vdd, CHAIN_SETTLE))
+
+    # Energy per shifter and cycle over whole cycles
+    cycles = int((time[-1] - CHAIN_SETTLE) / PERIOD)
+    stop = CHAIN_SETTLE + cycles * PERIOD
+    per_cycle = 1e15 / (cycles * CHAIN_STAGES)
+    from_vdd = energy(time, table[f"v({kind}_vdd)"], table[f"i(v{kind}_vdd)"], CHAIN_SETTLE, stop) * per_cycle
+    from_vddl = energy(time, table[f"v({kind}_vddl)"], table[f"i(v{kind}_vddl)"], CHAIN_SETTLE, stop) * per_cycle
+
+    # Leakage of the copies held low and high
+    leak = {}
+    for state in ("low", "high"):
+        leak[state] = sum(
+            mean_power(time, table[f"v({kind}_{state}_{supply})"], table[f"i(v{kind}_{state}_{supply})"], CHAIN_SETTLE)
+            for supply in ("vdd", "vddl")
+        ) * 1e9
+
+    figures = {
+        f"{kind}_rise_ps": rise * 1e12,
+        f"{kind}_fall_ps": fall * 1e12,
+        f"{kind}_delay_ps": (rise + fall) / 2 * 1e12,
+        f"{kind}_skew_signed_ps": (rise - fall) * 1e12,
+        f"{kind}_skew_ps": abs(rise - fall) * 1e12,
+        f"{kind}_stage_ps": float(np.mean(stage)) * 1e12,
+        f"{kind}_swing_pct": 100.0 * min(min(highs), min(lows)),
+        f"{kind}_high_pct": 100.0 * min(highs),
+        f"{kind}_low_pct": 100.0 * min(lows),
+        f"{kind}_overshoot_pct": 100.0 * max(beyond),
+        f"{kind}_energy_vdd_fj": from_vdd,
+        f"{kind}_energy_vddl_fj": from_vddl,
+        f"{kind}_energy_fj": from_vdd + from_vddl,
+        f"{kind}_leak_low_nw": leak["low"],
+        f"{kind}_leak_high_nw": leak["high"],
+        f"{kind}_leak_nw": (leak["low"] + leak["high"]) / 2,
+    }
+    return figures
+
+
+def ratio(numerator, denominator):
+    if not math.isfinite(numerator) or not math.isfinite(denominator) or denominator <= 0:
+        return math.nan
+    return numerator / denominator
+
+
+def chain_figures(table):
+    """Return the figures of both chains and the CMLS to CLS ratios."""
+    figures = {}
+    for kind in KINDS:
+        figures.update(shifter_figures(table, kind))
+    figures["delay_ratio"] = ratio(figures["cmls_delay_ps"], figures["cls_delay_ps"])
+    figures["energy_ratio"] = ratio(figures["cmls_energy_fj"], figures["cls_energy_fj"])
+    figures["leak_ratio_low"] = ratio(figures["cmls_leak_low_nw"], figures["cls_leak_low_nw"])
+    figures["leak_ratio_high"] = ratio(figures["cmls_leak_high_nw"], figures["cls_leak_high_nw"])
+    # A stopped clock can rest in either state, so the worse state sets the ratio
+    figures["leak_ratio"] = max(figures["leak_ratio_low"], figures["leak_ratio_high"])
+    return figures
+
+
+# Ring
+
+def ring_columns():
+    return [f"v({kind}_a1)" for kind in KINDS] + [f"v({kind}_vddl)" for kind in KINDS]
+
+
+def ring_figures(table):
+    """Return the frequency and stage delay of each ring, from the rising edges of its first node."""
+    time = table["time"]
+    figures = {}
+    for kind in KINDS:
+        vddl = supply_level(table, f"v({kind}_vddl)")
+        rising = [t for t, up in edges(time, table[f"v({kind}_a1)"], vddl / 2, 0.0) if up][1:]
+        if len(rising) < RING_PERIODS + 1:
+            figures[f"{kind}_mhz"] = math.nan
+            figures[f"{kind}_stage_ps"] = math.nan
+            continue
+        period = (rising[-1] - rising[0]) / (len(rising) - 1)
+        figures[f"{kind}_mhz"] = 1e-6 / period
+        figures[f"{kind}_stage_ps"] = period / (2 * RING_STAGES) * 1e12
+    return figures
+
+
+# Printing
+
+def lines(figures):
+    """Return "name = value" lines; a figure that could not be measured is left out with a note."""
+    text = []
+    for name, value in figures.items():
+        if math.isfinite(value):
+            text.append(f"{name} = {value:.6g}")
+        else:
+            text.append(f"note: {name} not measured (an output did not switch in time)")
+    return text
+
+
+BENCHES = {
+    "chain": ("chain.txt", chain_columns, chain_figures),
+    "ring": ("ring.txt", ring_columns, ring_figures),
+}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python -m hoplib.bench {'|'.join(BENCHES)}", file=sys.stderr)
+        return 2
+    file_name, columns, figures = BENCHES[argv[1]]
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("error: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+    try:
+        table = read_table(Path(folder) / file_name, columns())
+        text = lines(figures(table))
+    except BenchError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(text))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
