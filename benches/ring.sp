@@ -24,7 +24,9 @@ Xcls_invert7 cls_x7 cls_a8 vdd vddl 0 hop_clkinvl_2
 Xcls_shift8 cls_a8 cls_x8 vdd cls_vddl 0 hop_lscls_1
 Xcls_invert8 cls_x8 cls_a9 vdd vddl 0 hop_clkinvl_2
 Xcls_shift9 cls_a9 cls_x9 vdd cls_vddl 0 hop_lscls_1
-Xcls_invert9 cls_x9 cls_a1 vdd vddl 0 hop_clkinvl_2
+Xcls_invert9 cls_x9 cls_a10 vdd vddl 0 hop_clkinvl_2
+Scls_close cls_a10 cls_a1 start 0 close
+Rcls_hold cls_a1 0 100meg
 
 * CMLS ring
 Xcmls_shift1 cmls_a1 cmls_x1 vdd cmls_vddl 0 hop_lscmls_1
@@ -44,16 +46,21 @@ Xcmls_invert7 cmls_x7 cmls_a8 vdd vddl 0 hop_clkinvl_2
 Xcmls_shift8 cmls_a8 cmls_x8 vdd cmls_vddl 0 hop_lscmls_1
 Xcmls_invert8 cmls_x8 cmls_a9 vdd vddl 0 hop_clkinvl_2
 Xcmls_shift9 cmls_a9 cmls_x9 vdd cmls_vddl 0 hop_lscmls_1
-Xcmls_invert9 cmls_x9 cmls_a1 vdd vddl 0 hop_clkinvl_2
+Xcmls_invert9 cmls_x9 cmls_a10 vdd vddl 0 hop_clkinvl_2
+Scmls_close cmls_a10 cmls_a1 start 0 close
+Rcmls_hold cmls_a1 0 100meg
 
-* Start both rings from a low first node
-.ic v(cls_a1)=0 v(cmls_a1)=0
+* Close both rings at 1 ns, so that the operating point is that of an open chain with its first node held low.
+* A ring's own operating point does not converge on cold silicon, and starting it from all nodes at 0 V
+* sets several edges running round it at once.
+Vstart start 0 PWL(0 0 1n 0 1.01n 1)
+.model close sw vt=0.5 vh=0.1 ron=1 roff=1e12
 
 .control
 set wr_vecnames
 set wr_singlescale
 option numdgt=9
-tran 50p 200n
+tran 50p 320n
 wrdata ring.txt v(cls_a1) v(cmls_a1) v(cls_vddl) v(cmls_vddl)
 quit
 .endc

@@ -18,7 +18,7 @@ CHAIN_SETTLE = 30e-9
 TIMED_STAGES = range(2, CHAIN_STAGES + 1)
 SAMPLE_GUARD = 100e-12
 
-# The first period of a ring is its start from the initial condition, so it is not measured
+# The first period of a ring is its start, so it is not measured; 320 ns then holds two periods at 10 MHz
 RING_PERIODS = 2
 
 
