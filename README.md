@@ -46,7 +46,7 @@ The project uses two virtual environments in the repository root, and `make` bui
 
 | Environment | Packages | Used by |
 |---|---|---|
-| `.venv` | klayout, numpy, psutil and pytest, from `requirements.txt` | layout generator, LEF writer, unit tests |
+| `.venv` | klayout, numpy, psutil, pytest and matplotlib, from `requirements.txt` | layout generator, LEF writer, bench figures, datasheet, unit tests |
 | `.venv-hdl` | hdl21 and ihp-hdl21, from `requirements-hdl.txt` | cell schematics, shifter sizing study |
 
 `.ci/run` installs the apt packages it calls (make, patch and rsync) where they are missing, checks that the tools are on the PATH, runs `make test` and then prints the pending list.
@@ -210,6 +210,30 @@ signoff extract signoff/hop.toml hop_clkbuf_8 hop_clkinvl_2 sg13g2_buf_8 sg13g2_
 
 The decks and ngspice logs are written to `build/runs/kit_compare`, one folder per run, unless you give `--out`. `--jobs` (3 by default) sets how many ngspice runs go at a time, each on one thread. The tables go to `results/kit_comparison.md` and `results/kit_comparison.csv`, with the command and the commit that made them. A missing or stale netlist, a cell that the kit's SPICE lacks, a failed ngspice run or a measurement that ngspice does not print stops the bench with exit status 1, and then no table is written. `tests/test_kit_compare.py` holds the bench to a hand calculation on ideal switch-and-resistor cells.
 
+## Shifter study
+
+The CLS and the CMLS are compared as in Figure 10 of *Low-power High-speed Level Shifter Design for Block-level Dynamic Voltage Scaling Environment*, over the VDDL range and at every corner, by two benches that signoff runs on the extracted netlists.
+
+| Bench | Circuit | Figures (per shifter, `cls_` or `cmls_`) |
+|---|---|---|
+| `benches/chain.sp` | two chains of eight stages, each a shifter followed by hop_clkinvl_2, driven at 100 MHz, and one copy of each shifter held with A low and one with A high | `rise_ps`, `fall_ps`, `delay_ps` (their mean), `skew_ps` and `skew_signed_ps` (rise minus fall), `stage_ps`, `swing_pct`, `overshoot_pct`, `energy_vdd_fj`, `energy_vddl_fj`, `energy_fj`, `leak_low_nw`, `leak_high_nw`, and the ratios `delay_ratio`, `energy_ratio` and `leak_ratio` |
+| `benches/ring.sp` | nine such stages closed into a ring, one ring for each shifter | `mhz`, `stage_ps` |
+
+The decks write their waveforms, and `hoplib/bench.py` computes the figures from them as the bench's post script. Delays run from A at VDDL/2 to X at VDD/2 and are the worst over stages 2 to 8 and the edges after 30 ns. The swing is the worse settled level of X over all stages, taken 100 ps before each edge of A, and the overshoot is the largest step of X beyond either rail. Energy is drawn per shifter and cycle from the shifters' own VDD and VDDL sources, over whole cycles. Leakage is the mean supply power of the held copies, and `leak_ratio` is the CMLS to CLS ratio of the worse state, because a stopped clock can rest in either. A figure that cannot be measured, such as the delay of a shifter that does not switch, is left out with a note, so its row fails. The chain runs with a 20 ps maximum step and the ring with 50 ps, because a coarser step moved the CMLS's skew by tens of picoseconds. The ring is closed by a switch at 1 ns, so that its operating point is that of an open chain, and its frequency is taken from the rising edges of its first node after the first one.
+
+You can run a bench at one point while you work:
+
+```sh
+signoff sim signoff/hop.toml chain --corner cold --samples 0 --at vddl=0.65
+```
+
+After a full `signoff run`, two scripts turn its figures into the datasheet. `study/misses.py` reads `build/signoff/hop/spec/values.csv` and lists every corner and VDDL point at which the CMLS does not beat the CLS in delay, energy or leakage, or where the ratio was not measured. `study/datasheet.py` reads every chain and ring run and writes `doc/datasheet.md` and its plot, with the misses list:
+
+```sh
+signoff run signoff/hop.toml
+.venv/bin/python study/datasheet.py
+```
+
 ## Abutment array
 
 hop_array shows that the row cells abut as they would in a block row. It is made of two rows that share a VSS rail, the lower one placed in MX and the upper one in R0, so that the two rows also share one VDDL NWell. The lower row holds the cells of `cells/hop_array/cells.txt` in the order listed, and the upper row holds them in reverse order, so every pair of neighbours meets in both orders. Each row starts and ends with hop_tap. Further taps are inserted wherever the next cell would put the following tap more than 36 um from the last one, counted between tap centres, which keeps every device within 18 um of a tie and inside the 20 um of the kit's latch-up rules (LU.a and LU.b). Both rows come out the same length, because the generator places the fewest taps that a row needs, and reversing the order of the cells does not change that number.
@@ -255,11 +279,12 @@ signoff run signoff/hop.toml --only faults
 | `tech/` | row template, rule values by the kit's rule names, layer numbers |
 | `cells/NAME/` | schematic and stick diagram of one cell, and the cell list of hop_array |
 | `hoplib/` | stick reader, layout generator, router, LEF writer, netlist reader and writer, cell and shifter schematics, abutment array, the kit paths and run set-up that the studies share |
-| `study/` | shifter sizing search, kit comparison bench |
+| `study/` | shifter sizing search, kit comparison bench, CMLS misses list, datasheet writer |
 | `views/` | committed SPICE and LEF views, each marked as generated with its generator's name |
 | `signoff/` | `hop.toml`, the locked `hop.limits.toml`, and `pending` |
 | `results/` | study results with the commit that made them |
-| `doc/` | row template document, design review table |
+| `doc/` | row template document, design review table, shifter datasheet |
+| `benches/` | chain and ring decks that signoff runs |
 | `tests/` | unit tests, with `tests/cases/` for inputs written here, `tests/fixtures/` for files taken from elsewhere and `tests/faults/` for planted faults |
 
 ## Run time
