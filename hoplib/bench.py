@@ -252,8 +252,9 @@ def chain_figures(table):
     figures["energy_ratio"] = ratio(figures["cmls_energy_fj"], figures["cls_energy_fj"])
     figures["leak_ratio_low"] = ratio(figures["cmls_leak_low_nw"], figures["cls_leak_low_nw"])
     figures["leak_ratio_high"] = ratio(figures["cmls_leak_high_nw"], figures["cls_leak_high_nw"])
-    # A stopped clock can rest in either state, so the worse state sets the ratio
-    figures["leak_ratio"] = max(figures["leak_ratio_low"], figures["leak_ratio_high"])
+    # A stopped clock can rest in either state, so the worse state sets the ratio, and an unmeasured one voids it
+    states = (figures["leak_ratio_low"], figures["leak_ratio_high"])
+    figures["leak_ratio"] = math.nan if any(math.isnan(value) for value in states) else max(states)
     return figures
 
 

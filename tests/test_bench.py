@@ -208,6 +208,14 @@ def test_leak_ratio_takes_the_worse_state(low, high, worse):
     assert figures["leak_ratio"] == pytest.approx(worse, rel=1e-6)
 
 
+@pytest.mark.parametrize("state", ["low", "high"])
+def test_leak_ratio_is_unmeasured_when_one_state_is(state):
+    print(f"the CLS copy held {state} draws nothing, so its ratio cannot be taken")
+    figures = bench.chain_figures(chain_table(currents={f"cls_{state}_vdd": 0.0, f"cls_{state}_vddl": 0.0}))
+    assert math.isnan(figures[f"leak_ratio_{state}"])
+    assert math.isnan(figures["leak_ratio"])
+
+
 def test_ratios_of_cmls_over_cls():
     print("the CMLS is 50 ps slower on each edge and draws twice the VDD current")
     delays = {}
