@@ -181,7 +181,7 @@ def shifter_figures(table, kind):
         raise BenchError(f"the simulation ends at {time[-1]:.3g} s, before one measured cycle")
 
     # Delays from A to X, and from A to the next stage's A
-    rises, falls, stage = [], [], []
+    rises, falls, stage = [], [], {True: [], False: []}
     for number in TIMED_STAGES:
         a, x = table[f"v({kind}_a{number})"], table[f"v({kind}_x{number})"]
         delays = edge_delays(time, a, x, vddl / 2, vdd / 2, CHAIN_SETTLE)
@@ -189,8 +189,12 @@ def shifter_figures(table, kind):
         falls += delays[False]
         following = table[f"v({kind}_a{number + 1})"]
         through = edge_delays(time, a, following, vddl / 2, vddl / 2, CHAIN_SETTLE, inverting=True)
-        stage += through[True] + through[False]
+        stage[True] += through[True]
+        stage[False] += through[False]
     rise, fall = worst(rises), worst(falls)
+
+    # Weigh the two edges alike, as a ring's period does, since the window holds one more of one than of the other
+    stage_delay = (float(np.mean(stage[True])) + float(np.mean(stage[False]))) / 2
 
     # Levels and excursions of every X
     highs, lows, beyond = [], [], []
@@ -222,7 +226,7 @@ def shifter_figures(table, kind):
         f"{kind}_delay_ps": (rise + fall) / 2 * 1e12,
         f"{kind}_skew_signed_ps": (rise - fall) * 1e12,
         f"{kind}_skew_ps": abs(rise - fall) * 1e12,
-        f"{kind}_stage_ps": float(np.mean(stage)) * 1e12,
+        f"{kind}_stage_ps": stage_delay * 1e12,
         f"{kind}_swing_pct": 100.0 * min(min(highs), min(lows)),
         f"{kind}_high_pct": 100.0 * min(highs),
         f"{kind}_low_pct": 100.0 * min(lows),

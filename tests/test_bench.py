@@ -123,6 +123,9 @@ def test_rise_and_fall_are_kept_apart(rise, fall):
     assert figures["cmls_skew_signed_ps"] == pytest.approx((rise - fall) * 1e12, abs=0.5)
     assert figures["cmls_skew_ps"] == pytest.approx(50, abs=0.5)
 
+    # Each stage is one shifter and one inverter, on both edges
+    assert figures["cmls_stage_ps"] == pytest.approx((rise + fall) / 2 * 1e12 + INVERTER * 1e12, abs=0.5)
+
 
 def test_stage_that_does_not_follow_reads_infinite():
     print("X of stage 5 stays high over one low phase of its A")
