@@ -1,10 +1,10 @@
 * hop ring bench: CLS and CMLS rings of nine shifter and hop_clkinvl_2 stages
 
 * Supplies
-Vvdd vdd 0 {vdd}
-Vvddl vddl 0 {vddl}
-Vcls_vddl cls_vddl 0 {vddl}
-Vcmls_vddl cmls_vddl 0 {vddl}
+Vvdd vdd 0 PWL(0 0 1n {vdd})
+Vvddl vddl 0 PWL(0 0 1n {vddl})
+Vcls_vddl cls_vddl 0 PWL(0 0 1n {vddl})
+Vcmls_vddl cmls_vddl 0 PWL(0 0 1n {vddl})
 
 * CLS ring
 Xcls_shift1 cls_a1 cls_x1 vdd cls_vddl 0 hop_lscls_1
@@ -50,17 +50,17 @@ Xcmls_invert9 cmls_x9 cmls_a10 vdd vddl 0 hop_clkinvl_2
 Scmls_close cmls_a10 cmls_a1 start 0 close
 Rcmls_hold cmls_a1 0 100meg
 
-* Close both rings at 1 ns, so that the operating point is that of an open chain with its first node held low.
+* Ramp the supplies up in 1 ns and close both rings at 2 ns, with the first node held low until then.
 * A ring's own operating point does not converge on cold silicon, and starting it from all nodes at 0 V
 * sets several edges running round it at once.
-Vstart start 0 PWL(0 0 1n 0 1.01n 1)
+Vstart start 0 PWL(0 0 2n 0 2.01n 1)
 .model close sw vt=0.5 vh=0.1 ron=1 roff=1e12
 
 .control
 set wr_vecnames
 set wr_singlescale
 option numdgt=9
-tran 50p 320n
+tran 50p 210n
 wrdata ring.txt v(cls_a1) v(cmls_a1) v(cls_vddl) v(cmls_vddl)
 quit
 .endc

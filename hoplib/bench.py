@@ -18,8 +18,10 @@ CHAIN_SETTLE = 30e-9
 TIMED_STAGES = range(2, CHAIN_STAGES + 1)
 SAMPLE_GUARD = 100e-12
 
-# The first period of a ring is its start, so it is not measured; 320 ns then holds two periods at 10 MHz
-RING_PERIODS = 2
+# The supplies ramp up in the first nanosecond and the ring is closed at 2 ns
+RING_START = 2e-9
+# The first lap of a ring is its start, so it is not measured; 210 ns then holds one more lap at 10 MHz
+RING_PERIODS = 1
 
 
 class BenchError(RuntimeError):
@@ -163,9 +165,11 @@ def chain_columns():
     return names
 
 
-def supply_level(table, name):
-    """Return the mean level of a supply column, which must be steady."""
-    values = table[name]
+def supply_level(table, name, start):
+    """Return the mean level of a supply column after start, which must be steady there."""
+    values = table[name][table["time"] >= start]
+    if not len(values):
+        raise BenchError(f"supply {name} has no samples after {start:.3g} s")
     level = float(np.mean(values))
     if level <= 0 or np.ptp(values) > 0.01 * level:
         raise BenchError(f"supply {name} is not a steady positive level")
@@ -175,8 +179,8 @@ def supply_level(table, name):
 def shifter_figures(table, kind):
     """Return the figures of one chain: delays, skew, swing, overshoot, energy and leakage."""
     time = table["time"]
-    vdd = supply_level(table, f"v({kind}_vdd)")
-    vddl = supply_level(table, f"v({kind}_vddl)")
+    vdd = supply_level(table, f"v({kind}_vdd)", CHAIN_SETTLE)
+    vddl = supply_level(table, f"v({kind}_vddl)", CHAIN_SETTLE)
     if time[-1] < CHAIN_SETTLE + PERIOD:
         raise BenchError(f"the simulation ends at {time[-1]:.3g} s, before one measured cycle")
 
@@ -273,8 +277,8 @@ def ring_figures(table):
     time = table["time"]
     figures = {}
     for kind in KINDS:
-        vddl = supply_level(table, f"v({kind}_vddl)")
-        rising = [t for t, up in edges(time, table[f"v({kind}_a1)"], vddl / 2, 0.0) if up][1:]
+        vddl = supply_level(table, f"v({kind}_vddl)", RING_START)
+        rising = [t for t, up in edges(time, table[f"v({kind}_a1)"], vddl / 2, RING_START) if up][1:]
         if len(rising) < RING_PERIODS + 1:
             figures[f"{kind}_mhz"] = math.nan
             figures[f"{kind}_stage_ps"] = math.nan
