@@ -20,8 +20,8 @@ The cells built so far are listed below. Every row cell also has the pins VDD, V
 | hop_fill_1, hop_fill_2, hop_fill_4 | filler, carrying the rails, wells and strap | none | 1, 2, 4 |
 | hop_tiehi | H = 1 | H (VDD) | 4 |
 | hop_tielo | L = 0 | L (VDD) | 4 |
-| hop_lscls_1 | X = A, conventional cross-coupled level shifter (CLS) | A (VDDL), X (VDD) | 18 |
-| hop_lscmls_1 | X = A, contention-mitigated level shifter (CMLS) | A (VDDL), X (VDD) | 22 |
+| hop_lscls_1 | X = A, conventional cross-coupled level shifter (CLS) | A (VDDL), X (VDD) | 19 |
+| hop_lscmls_1 | X = A, contention-mitigated level shifter (CMLS) | A (VDDL), X (VDD) | 24 |
 | hop_clkinvl_2 | Y = !A, two-finger clock inverter on VDDL | A (VDD or VDDL), Y (VDDL) | 4 |
 | hop_clkbuf_8 | X = A, X8 clock buffer with balanced edges | A, X (VDD) | 13 |
 
@@ -240,16 +240,16 @@ hop_array shows that the row cells abut as they would in a block row. It is made
 
 `hoplib/array.py` writes the layout and the schematic from the one list. The layout places each cell's GDS as a subcell on the site grid, draws a prBoundary around both rows and labels VDD, VSS and VDDL over the first tap on each rail and strap. The two VDD rails and the two VDDL straps are separate pieces, joined by the level above. The schematic is one subcircuit with the ports VDD, VDDL and VSS and an instance for every placed cell, taps included, and each signal pin gets a net of its own. signoff takes the cells' subcircuits from their own netlists. The LEF abstract is written with class BLOCK and no site, and `cells/hop_array/function.v` is an empty module, because the array has no function.
 
-With the current list, `make` prints the following for both rows:
+With the current list, `make` prints the following:
 
 | Item | Value |
 |---|---|
-| Row width | 78 sites (37.44 um) |
-| Array size | 37.44 by 10.08 um |
-| Taps in each row | 2 |
-| Largest tap spacing | 36.00 um |
+| Row width | 84 sites (40.32 um) |
+| Array size | 40.32 by 10.08 um |
+| Taps in each row | 3 |
+| Largest tap spacing | 31.20 um in the lower row, 36.00 um in the upper row |
 
-The listed cells take 72 sites, which puts the two taps of a row exactly 36 um apart, so no tap is inserted. A list one site longer gets a third tap.
+The listed cells take 75 sites. Two taps 36 um apart hold 72 sites between them, so a third tap is placed in each row. The two rows hold their cells in opposite orders, so the third tap falls at a different place in each.
 
 signoff checks hop_array as a `[[cell]]` with `row = false`. DRC runs the kit's rules, latch-up rules included, over the whole array. LVS compares the body of every transistor, so a VDDL NWell that floats or is tied to the wrong supply fails, although the tap's own LVS has no device to see it. Two faults in `tests/faults/` damage the hop_tap subcell of the built array to prove this:
 
