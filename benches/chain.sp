@@ -1,6 +1,7 @@
 * hop chain bench: CLS and CMLS chains of eight shifter and hop_clkinvl_2 stages at 100 MHz
+* Leakage comes from benches/chain_leak.sp, which the post script runs as an operating point.
 
-* Supplies: each chain's shifters and each leakage copy have their own, so that their current is theirs alone.
+* Supplies: each chain's shifters have their own, so that their current is theirs alone.
 * They ramp up in 1 ns from 0 V, because the operating point of a chain at full supply does not always
 * converge on cold silicon at 1.32 V.
 Vvdd vdd 0 PWL(0 0 1n {vdd})
@@ -8,16 +9,8 @@ Vvddi vddi 0 PWL(0 0 1n {vddl})
 
 Vcls_vdd cls_vdd 0 PWL(0 0 1n {vdd})
 Vcls_vddl cls_vddl 0 PWL(0 0 1n {vddl})
-Vcls_low_vdd cls_low_vdd 0 PWL(0 0 1n {vdd})
-Vcls_low_vddl cls_low_vddl 0 PWL(0 0 1n {vddl})
-Vcls_high_vdd cls_high_vdd 0 PWL(0 0 1n {vdd})
-Vcls_high_vddl cls_high_vddl 0 PWL(0 0 1n {vddl})
 Vcmls_vdd cmls_vdd 0 PWL(0 0 1n {vdd})
 Vcmls_vddl cmls_vddl 0 PWL(0 0 1n {vddl})
-Vcmls_low_vdd cmls_low_vdd 0 PWL(0 0 1n {vdd})
-Vcmls_low_vddl cmls_low_vddl 0 PWL(0 0 1n {vddl})
-Vcmls_high_vdd cmls_high_vdd 0 PWL(0 0 1n {vdd})
-Vcmls_high_vddl cmls_high_vddl 0 PWL(0 0 1n {vddl})
 
 * Clock at VDD level, shaped by a clock inverter as in the chain
 Vclk clk 0 PULSE(0 {vdd} 2n 50p 50p 4.95n 10n)
@@ -43,12 +36,6 @@ Xcls_shift8 cls_a8 cls_x8 cls_vdd cls_vddl 0 hop_lscls_1
 Xcls_invert8 cls_x8 cls_a9 vdd vddi 0 hop_clkinvl_2
 Xcls_end cls_a9 cls_xend vdd vddi 0 hop_lscls_1
 
-* CLS copies with A held low and high, for leakage
-Xcls_low 0 cls_xlow cls_low_vdd cls_low_vddl 0 hop_lscls_1
-Xcls_low_load cls_xlow cls_ylow vdd vddi 0 hop_clkinvl_2
-Xcls_high cls_high_vddl cls_xhigh cls_high_vdd cls_high_vddl 0 hop_lscls_1
-Xcls_high_load cls_xhigh cls_yhigh vdd vddi 0 hop_clkinvl_2
-
 * CMLS chain, with one more shifter as the last inverter's load
 Xcmls_shift1 cmls_a1 cmls_x1 cmls_vdd cmls_vddl 0 hop_lscmls_1
 Xcmls_invert1 cmls_x1 cmls_a2 vdd vddi 0 hop_clkinvl_2
@@ -68,18 +55,12 @@ Xcmls_shift8 cmls_a8 cmls_x8 cmls_vdd cmls_vddl 0 hop_lscmls_1
 Xcmls_invert8 cmls_x8 cmls_a9 vdd vddi 0 hop_clkinvl_2
 Xcmls_end cmls_a9 cmls_xend vdd vddi 0 hop_lscmls_1
 
-* CMLS copies with A held low and high, for leakage
-Xcmls_low 0 cmls_xlow cmls_low_vdd cmls_low_vddl 0 hop_lscmls_1
-Xcmls_low_load cmls_xlow cmls_ylow vdd vddi 0 hop_clkinvl_2
-Xcmls_high cmls_high_vddl cmls_xhigh cmls_high_vdd cmls_high_vddl 0 hop_lscmls_1
-Xcmls_high_load cmls_xhigh cmls_yhigh vdd vddi 0 hop_clkinvl_2
-
 .control
 set wr_vecnames
 set wr_singlescale
 option numdgt=9
 tran 40p 52n
-wrdata chain.txt v(cls_a1) v(cls_a2) v(cls_a3) v(cls_a4) v(cls_a5) v(cls_a6) v(cls_a7) v(cls_a8) v(cls_a9) v(cls_x1) v(cls_x2) v(cls_x3) v(cls_x4) v(cls_x5) v(cls_x6) v(cls_x7) v(cls_x8) v(cls_vdd) i(vcls_vdd) v(cls_vddl) i(vcls_vddl) v(cls_low_vdd) i(vcls_low_vdd) v(cls_low_vddl) i(vcls_low_vddl) v(cls_high_vdd) i(vcls_high_vdd) v(cls_high_vddl) i(vcls_high_vddl) v(cmls_a1) v(cmls_a2) v(cmls_a3) v(cmls_a4) v(cmls_a5) v(cmls_a6) v(cmls_a7) v(cmls_a8) v(cmls_a9) v(cmls_x1) v(cmls_x2) v(cmls_x3) v(cmls_x4) v(cmls_x5) v(cmls_x6) v(cmls_x7) v(cmls_x8) v(cmls_vdd) i(vcmls_vdd) v(cmls_vddl) i(vcmls_vddl) v(cmls_low_vdd) i(vcmls_low_vdd) v(cmls_low_vddl) i(vcmls_low_vddl) v(cmls_high_vdd) i(vcmls_high_vdd) v(cmls_high_vddl) i(vcmls_high_vddl)
+wrdata chain.txt v(cls_a1) v(cls_a2) v(cls_a3) v(cls_a4) v(cls_a5) v(cls_a6) v(cls_a7) v(cls_a8) v(cls_a9) v(cls_x1) v(cls_x2) v(cls_x3) v(cls_x4) v(cls_x5) v(cls_x6) v(cls_x7) v(cls_x8) v(cls_vdd) i(vcls_vdd) v(cls_vddl) i(vcls_vddl) v(cmls_a1) v(cmls_a2) v(cmls_a3) v(cmls_a4) v(cmls_a5) v(cmls_a6) v(cmls_a7) v(cmls_a8) v(cmls_a9) v(cmls_x1) v(cmls_x2) v(cmls_x3) v(cmls_x4) v(cmls_x5) v(cmls_x6) v(cmls_x7) v(cmls_x8) v(cmls_vdd) i(vcmls_vdd) v(cmls_vddl) i(vcmls_vddl)
 quit
 .endc
 .end

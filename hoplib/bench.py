@@ -2,6 +2,8 @@
 
 import math
 import os
+import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -160,7 +162,7 @@ def chain_columns():
     for kind in KINDS:
         names += [f"v({kind}_a{stage})" for stage in range(1, CHAIN_STAGES + 2)]
         names += [f"v({kind}_x{stage})" for stage in range(1, CHAIN_STAGES + 1)]
-        for supply in ("vdd", "vddl", "low_vdd", "low_vddl", "high_vdd", "high_vddl"):
+        for supply in ("vdd", "vddl"):
             names += [f"v({kind}_{supply})", f"i(v{kind}_{supply})"]
     return names
 
@@ -184,25 +186,45 @@ def shifter_figures(table, kind):
     if time[-1] < CHAIN_SETTLE + PERIOD:
         raise BenchError(f"the simulation ends at {time[-1]:.3g} s, before one measured cycle")
 
+    # Stages after one whose X stopped switching see no edges, and the stopped stage sets the swing
+    moving = [number for number in range(1, CHAIN_STAGES + 1)
+              if edges(time, table[f"v({kind}_a{number})"], vddl / 2, CHAIN_SETTLE)]
+    if 1 not in moving:
+        raise BenchError(f"the {kind} chain's first input has no edge after the settling time")
+    live = range(1, CHAIN_STAGES + 1)
+    if len(moving) < CHAIN_STAGES:
+        live = range(1, next(number for number in live if number not in moving))
+
     # Delays from A to X, and from A to the next stage's A
     rises, falls, stage = [], [], {True: [], False: []}
     for number in TIMED_STAGES:
+        if number not in live:
+            rises.append(math.inf)
+            falls.append(math.inf)
+            stage[True].append(math.inf)
+            continue
         a, x = table[f"v({kind}_a{number})"], table[f"v({kind}_x{number})"]
         delays = edge_delays(time, a, x, vddl / 2, vdd / 2, CHAIN_SETTLE)
         rises += delays[True]
         falls += delays[False]
         following = table[f"v({kind}_a{number + 1})"]
+        if not edges(time, following, vddl / 2, CHAIN_SETTLE):
+            stage[True].append(math.inf)
+            continue
         through = edge_delays(time, a, following, vddl / 2, vddl / 2, CHAIN_SETTLE, inverting=True)
         stage[True] += through[True]
         stage[False] += through[False]
     rise, fall = worst(rises), worst(falls)
 
     # Weigh the two edges alike, as a ring's period does, since the window holds one more of one than of the other
-    stage_delay = (float(np.mean(stage[True])) + float(np.mean(stage[False]))) / 2
+    if any(not math.isfinite(value) for value in stage[True] + stage[False]) or not stage[False]:
+        stage_delay = math.nan
+    else:
+        stage_delay = (float(np.mean(stage[True])) + float(np.mean(stage[False]))) / 2
 
-    # Levels and excursions of every X
+    # Levels and excursions of every X that still has a moving input
     highs, lows, beyond = [], [], []
-    for number in range(1, CHAIN_STAGES + 1):
+    for number in live:
         a, x = table[f"v({kind}_a{number})"], table[f"v({kind}_x{number})"]
         high, low = levels(time, a, x, vddl / 2, vdd, CHAIN_SETTLE)
         highs.append(high)
@@ -215,14 +237,6 @@ def shifter_figures(table, kind):
     per_cycle = 1e15 / (cycles * CHAIN_STAGES)
     from_vdd = energy(time, table[f"v({kind}_vdd)"], table[f"i(v{kind}_vdd)"], CHAIN_SETTLE, stop) * per_cycle
     from_vddl = energy(time, table[f"v({kind}_vddl)"], table[f"i(v{kind}_vddl)"], CHAIN_SETTLE, stop) * per_cycle
-
-    # Leakage of the copies held low and high
-    leak = {}
-    for state in ("low", "high"):
-        leak[state] = sum(
-            mean_power(time, table[f"v({kind}_{state}_{supply})"], table[f"i(v{kind}_{state}_{supply})"], CHAIN_SETTLE)
-            for supply in ("vdd", "vddl")
-        ) * 1e9
 
     figures = {
         f"{kind}_rise_ps": rise * 1e12,
@@ -238,11 +252,95 @@ def shifter_figures(table, kind):
         f"{kind}_energy_vdd_fj": from_vdd,
         f"{kind}_energy_vddl_fj": from_vddl,
         f"{kind}_energy_fj": from_vdd + from_vddl,
-        f"{kind}_leak_low_nw": leak["low"],
-        f"{kind}_leak_high_nw": leak["high"],
-        f"{kind}_leak_nw": (leak["low"] + leak["high"]) / 2,
     }
     return figures
+
+
+# Leakage
+
+LEAK_DECK = Path(__file__).resolve().parents[1] / "benches" / "chain_leak.sp"
+LEAK_STATES = ("low", "high")
+HEADER = re.compile(r"^\.(lib|include|inc|option|options|temp|param)\b", re.IGNORECASE)
+PRINTED = re.compile(r"^([vi]\(\w+\))\s*=\s*(\S+)$")
+
+
+def leak_names():
+    names = []
+    for kind in KINDS:
+        for state in LEAK_STATES:
+            for supply in ("vdd", "vddl"):
+                names += [f"v({kind}_{state}_{supply})", f"i(v{kind}_{state}_{supply})"]
+    return names
+
+
+def leak_deck(run_deck, template=LEAK_DECK):
+    """Return the leakage deck with the models, corner, seed and parameters of the chain run's own deck."""
+    if not run_deck.is_file():
+        raise BenchError(f"{run_deck}: the chain run's deck is missing")
+    header, control = [], False
+    for line in run_deck.read_text().splitlines():
+        text = line.strip().lower()
+        if text.startswith(".control"):
+            control = True
+        elif text.startswith(".endc"):
+            control = False
+        elif not control and HEADER.match(text):
+            header.append(line)
+    if not any(line.lower().startswith(".lib") for line in header):
+        raise BenchError(f"{run_deck}: no model library in the chain run's deck")
+    title, *body = template.read_text().splitlines()
+    return "\n".join([title, *header, *body, ""])
+
+
+def read_operating_point(text, names):
+    """Return {name: value} of the printed operating point; every name must be printed once."""
+    values = {}
+    for line in text.splitlines():
+        match = PRINTED.match(line.strip())
+        if not match or match[1] not in names:
+            continue
+        if match[1] in values:
+            raise BenchError(f"{match[1]} is printed twice")
+        try:
+            values[match[1]] = float(match[2])
+        except ValueError:
+            raise BenchError(f"{match[1]} = {match[2]!r} is not a number") from None
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise BenchError(f"the operating point printed no value for {', '.join(missing)}")
+    return values
+
+
+def leak_power(values):
+    """Return {kind: {state: nW}} drawn from each copy's two supplies."""
+    power = {}
+    for kind in KINDS:
+        power[kind] = {}
+        for state in LEAK_STATES:
+            total = 0.0
+            for supply in ("vdd", "vddl"):
+                voltage = values[f"v({kind}_{state}_{supply})"]
+                if voltage <= 0:
+                    raise BenchError(f"supply {kind}_{state}_{supply} is at {voltage} V in the operating point")
+                total -= voltage * values[f"i(v{kind}_{state}_{supply})"]
+            power[kind][state] = total * 1e9
+    return power
+
+
+def leakage(folder, template=LEAK_DECK):
+    """Run the leakage deck in a chain run's folder and return {kind: {state: nW}}.
+
+    A transient cannot give it: on cold silicon the held nodes are still settling after tens of nanoseconds,
+    and the supply current read from it came out below zero.
+    """
+    (folder / "leak.sp").write_text(leak_deck(folder / "run.sp", template))
+    done = subprocess.run(["ngspice", "-b", "leak.sp"], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / "leak.log").write_text(log)
+    errors = [line for line in log.splitlines() if "error" in line.lower()]
+    if done.returncode != 0 or errors:
+        raise BenchError(f"the leakage operating point failed: {errors[0] if errors else f'ngspice exited with {done.returncode}'}")
+    return leak_power(read_operating_point(done.stdout, leak_names()))
 
 
 def ratio(numerator, denominator):
@@ -251,11 +349,15 @@ def ratio(numerator, denominator):
     return numerator / denominator
 
 
-def chain_figures(table):
-    """Return the figures of both chains and the CMLS to CLS ratios."""
+def chain_figures(table, leak):
+    """Return the figures of both chains, their leakage and the CMLS to CLS ratios."""
     figures = {}
     for kind in KINDS:
         figures.update(shifter_figures(table, kind))
+        held = leak[kind] if leak else {"low": math.nan, "high": math.nan}
+        figures[f"{kind}_leak_low_nw"] = held["low"]
+        figures[f"{kind}_leak_high_nw"] = held["high"]
+        figures[f"{kind}_leak_nw"] = (held["low"] + held["high"]) / 2
     figures["delay_ratio"] = ratio(figures["cmls_delay_ps"], figures["cls_delay_ps"])
     figures["energy_ratio"] = ratio(figures["cmls_energy_fj"], figures["cls_energy_fj"])
     figures["leak_ratio_low"] = ratio(figures["cmls_leak_low_nw"], figures["cls_leak_low_nw"])
@@ -302,24 +404,35 @@ def lines(figures):
     return text
 
 
-BENCHES = {
-    "chain": ("chain.txt", chain_columns, chain_figures),
-    "ring": ("ring.txt", ring_columns, ring_figures),
-}
+def chain_run(folder):
+    """Return the printed lines of a chain run: the transient's figures, then leakage from its own deck."""
+    table = read_table(folder / "chain.txt", chain_columns())
+    notes = []
+    try:
+        leak = leakage(folder)
+    except BenchError as error:
+        leak = None
+        notes.append(f"note: leakage not measured: {error}")
+    return lines(chain_figures(table, leak)) + notes
+
+
+def ring_run(folder):
+    return lines(ring_figures(read_table(folder / "ring.txt", ring_columns())))
+
+
+BENCHES = {"chain": chain_run, "ring": ring_run}
 
 
 def main(argv):
     if len(argv) != 2 or argv[1] not in BENCHES:
         print(f"usage: python -m hoplib.bench {'|'.join(BENCHES)}", file=sys.stderr)
         return 2
-    file_name, columns, figures = BENCHES[argv[1]]
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         print("error: SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
     try:
-        table = read_table(Path(folder) / file_name, columns())
-        text = lines(figures(table))
+        text = BENCHES[argv[1]](Path(folder))
     except BenchError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

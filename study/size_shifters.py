@@ -6,6 +6,7 @@ import math
 import multiprocessing
 import os
 import random
+import re
 import subprocess
 import sys
 import time
@@ -332,6 +333,39 @@ def inverter(name, nmos_w, pmos_w, fingers):
     ])
 
 
+# Wiring of the drawn cells in fF, the sum of the capacitors on each net in their extraction by
+# signoff extract at commit 1416bf5; X's own 2 fF load stands in for X's wiring
+WIRING_FF = {
+    "hop_lscls_1": {"A": 1.9, "ac": 4.1, "at": 1.5, "q": 1.6, "qb": 2.5, "r": 1.3, "pu": 0.2, "pd": 0.1},
+    "hop_lscmls_1": {"A": 2.1, "ac": 4.5, "at": 1.4, "q": 2.5, "qb": 1.8, "r": 1.9, "pu": 0.2, "pd": 0.2,
+                     "s1": 0.2, "s2": 0.2},
+}
+# Drain and source diffusion of a drawn device, from its width: the extraction gives 0.19 to 0.67 um of length,
+# less where fingers share it
+DIFFUSION_UM = 0.2
+DEVICE = re.compile(r"^(X\S+ .* sg13_lv_[np]mos )w=([0-9.]+)u (.*)$")
+
+
+def with_layout(dut_text, dut_name):
+    """Return a schematic netlist with the wiring and diffusion of its drawn cell added.
+
+    The schematic has neither, and a search without them chose devices that the extracted cells made slow.
+    """
+    wiring = WIRING_FF.get(dut_name, {})
+    lines = []
+    for line in dut_text.strip().splitlines():
+        match = DEVICE.match(line)
+        if match:
+            width = float(match[2])
+            area, perimeter = width * DIFFUSION_UM, 2 * (width + DIFFUSION_UM)
+            line = (f"{match[1]}w={match[2]}u {match[3]} ad={area:.4f}p as={area:.4f}p "
+                    f"pd={perimeter:.3f}u ps={perimeter:.3f}u")
+        if line.strip().lower() == ".ends":
+            lines += [f"Cwire_{net} {net} VSS {value}f" for net, value in wiring.items()]
+        lines.append(line)
+    return "\n".join(lines)
+
+
 def clock_inverter():
     """Return the committed schematic netlist of hop_clkinvl_2, the chain's load and last driver."""
     if not CLOCK_INVERTER.is_file():
@@ -347,7 +381,7 @@ def bench_deck(dut_text, dut_name, point, output):
         f"* {dut_name} sizing bench at {point.name}",
         f".lib {MODELS} mos_{process}",
         f".temp {temperature}",
-        dut_text.strip(),
+        with_layout(dut_text, dut_name),
         inverter("tb_inv_1", 0.50, 0.82, 1),
         clock_inverter().strip(),
         f"VVDD vdd 0 {point.vdd}",
@@ -395,7 +429,7 @@ FINGER_BUDGET = {"hop_lscls_1": 9, "hop_lscmls_1": 10}
 COLUMN = 0.38
 MIN_WIDTH = 0.15
 MIN_LENGTH = 0.13
-SETTLE_LIMIT_PS = 2500.0
+SETTLE_LIMIT_PS = 3500.0
 DELAY_GOAL = 0.8
 DELAY_BIN = 0.005
 
@@ -514,17 +548,8 @@ def random_vector(rng, cell):
 
 
 def start_vector(cell):
-    """Return the first candidate: strong core nmos, weak core pmos, 0.5 um elsewhere."""
-    vector = {}
-    for device in cell.devices():
-        longest = min(RANGES[device][1], LENGTH_LIMIT[cell.name])
-        if device in ("mn1", "mn2"):
-            vector[device] = (math.log(1.18), MIN_LENGTH)
-        elif device in ("mp1", "mp2"):
-            vector[device] = (math.log(MIN_WIDTH), longest)
-        else:
-            vector[device] = (math.log(0.5), MIN_LENGTH)
-    return vector
+    """Return the first candidate: the drawn cell's own sizes."""
+    return {device: (math.log(width), length) for device, (width, length, _) in committed_sizes(cell)[1].items()}
 
 
 def mutate(vector, rng, sigma, cell):
@@ -692,6 +717,9 @@ BENCH_TEXT = (
     "In the testbench, A is driven by two VDDL inverters from an ideal 100 MHz pulse (50 ps edges), "
     "and X is loaded by the committed schematic of `hop_clkinvl_2` (nmos 2 x 0.50/0.13, pmos 2 x 0.73/0.13, on VDDL) and 2 fF. "
     "The second driver is the same cell. "
+    "The shifter's netlist gets the wiring of its drawn cell on each net, as capacitors to VSS "
+    "(from the extraction at commit 1416bf5, 0.2 to 4.5 fF), and drain and source diffusion of 0.2 um times each device's width. "
+    "Without them a first search chose devices that the extracted cells made up to 40 % slower. "
     f"Each run lasts {CYCLES} cycles, and the first cycle is not measured. "
     "The swing is the worse of the high and the low level of X, taken just before each input edge, in % of VDD. "
     "Delays run from A at VDDL/2 to X at VDD/2, and each is the worst over the measured edges. "
@@ -732,12 +760,13 @@ def search_lines(facts, spec):
     return [
         f"The search scored every candidate at the {len(spec.gated)} gated points at once. "
         f"A candidate passed when X reached the swing of its row at every point and each edge of X crossed VDD/2 within "
-        f"{SETTLE_LIMIT_PS / 1000:.1f} ns, half of the half period, to leave room for layout parasitics and mismatch. "
+        f"{SETTLE_LIMIT_PS / 1000:.1f} ns, 70 % of the half period, to leave room for mismatch. "
         f"Among passing candidates, both cells were then driven to {DELAY_GOAL:.1f} times their skew bounds "
         f"({skews}), the CMLS also to {DELAY_GOAL:.1f} times its delay bounds on the worse edge ({delays}), "
         "and both cells were then driven to the least gate area. "
         f"The worse of these ratios is rounded up to steps of {DELAY_BIN:.3f}, so that area decides between sizings in the same step. "
         "The CLS has no skew row of its own, so the CMLS's bound stands in as its balance goal. "
+        "The first candidate is the drawn cell's own sizing. "
         "Every device keeps the finger count of the drawn cell, so that the committed sticks still hold it, "
         "and finger widths and lengths are on a 10 nm grid.",
         "",

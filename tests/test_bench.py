@@ -5,8 +5,9 @@ import math
 import numpy as np
 import pytest
 
-from conftest import ROOT  # noqa: F401
+from conftest import CASES
 from hoplib import bench
+from hoplib.kit import MODELS, spiceinit
 
 VDD = 1.2
 VDDL = 0.8
@@ -44,8 +45,7 @@ def chain_table(delays=None, highs=None, lows=None, extra=None, currents=None):
     to X, and currents maps column names to constant supply currents.
     """
     delays, highs, lows, extra = delays or {}, highs or {}, lows or {}, extra or {}
-    currents = {"vdd": -1e-6, "vddl": -0.5e-6, "low_vdd": -1e-9, "low_vddl": -1e-9, "high_vdd": -2e-9,
-                "high_vddl": -1e-9, **(currents or {})}
+    currents = {"vdd": -1e-6, "vddl": -0.5e-6, **(currents or {})}
     time = np.arange(0.0, CHAIN_END + STEP / 2, STEP)
     table = {"time": time}
     for kind in bench.KINDS:
@@ -63,7 +63,7 @@ def chain_table(delays=None, highs=None, lows=None, extra=None, currents=None):
             table[f"v({kind}_x{stage})"] = wave(time, start_high, out, low, high) + extra.get((kind, stage), 0.0)
             edges, start_high = [edge + INVERTER for edge in out], not start_high
         table[f"v({kind}_a{bench.CHAIN_STAGES + 1})"] = wave(time, start_high, edges, 0.0, VDDL)
-        for supply in ("vdd", "vddl", "low_vdd", "low_vddl", "high_vdd", "high_vddl"):
+        for supply in ("vdd", "vddl"):
             level = VDDL if supply.endswith("vddl") else VDD
             table[f"v({kind}_{supply})"] = np.full_like(time, level)
             table[f"i(v{kind}_{supply})"] = np.full_like(time, currents.get(f"{kind}_{supply}", currents[supply]))
@@ -137,6 +137,23 @@ def test_stage_that_does_not_follow_reads_infinite():
     assert not [line for line in printed if line.startswith("cls_fall_ps") or line.startswith("cls_skew_ps")]
 
 
+@pytest.mark.parametrize("stuck", [3, 8])
+def test_chain_that_stops_gives_its_swing(stuck):
+    print(f"X of stage {stuck} stops switching, so the stages after it see no edges")
+    delays = {("cls", stuck, rising): None for rising in (True, False)}
+    figures = bench.shifter_figures(chain_table(delays), "cls")
+    assert figures["cls_swing_pct"] < 10
+    assert math.isinf(figures["cls_rise_ps"]) and math.isinf(figures["cls_fall_ps"])
+    assert math.isnan(figures["cls_stage_ps"])
+
+
+def test_chain_without_a_first_edge_fails():
+    table = chain_table()
+    table["v(cls_a1)"] = np.zeros_like(table["time"])
+    with pytest.raises(bench.BenchError, match="first input"):
+        bench.shifter_figures(table, "cls")
+
+
 # Levels
 
 @pytest.mark.parametrize("high, passes", [(0.899, False), (0.901, True)])
@@ -190,33 +207,116 @@ def test_energy_of_a_constant_current():
     assert figures["cls_energy_fj"] == pytest.approx(2.0, rel=1e-3)
 
 
-def test_leakage_of_a_constant_current():
-    print("the CMLS copies draw constant currents")
-    table = chain_table(currents={"cmls_low_vdd": -3e-9, "cmls_low_vddl": -1e-9, "cmls_high_vdd": -0.5e-9,
-                                  "cmls_high_vddl": -4e-9})
-    figures = bench.shifter_figures(table, "cmls")
-    assert figures["cmls_leak_low_nw"] == pytest.approx(3 * VDD + 1 * VDDL, rel=1e-3)
-    assert figures["cmls_leak_high_nw"] == pytest.approx(0.5 * VDD + 4 * VDDL, rel=1e-3)
-    assert figures["cmls_leak_nw"] == pytest.approx((4.4 + 3.8) / 2, rel=1e-3)
+def leak_values(currents=None):
+    """Return an operating point as printed: every copy's supplies at VDD and VDDL, drawing 1 nA unless given."""
+    values = {}
+    for kind in bench.KINDS:
+        for state in bench.LEAK_STATES:
+            for supply, level in (("vdd", VDD), ("vddl", VDDL)):
+                values[f"v({kind}_{state}_{supply})"] = level
+                values[f"i(v{kind}_{state}_{supply})"] = (currents or {}).get(f"{kind}_{state}_{supply}", -1e-9)
+    return values
 
 
-@pytest.mark.parametrize("low, high, worse", [(-1.5e-9, -1e-9, 1.5), (-1e-9, -1.5e-9, 1.5)])
+def test_leakage_of_constant_currents():
+    print("the CMLS copies draw 3 and 1 nA held low, 0.5 and 4 nA held high")
+    power = bench.leak_power(leak_values({"cmls_low_vdd": -3e-9, "cmls_low_vddl": -1e-9, "cmls_high_vdd": -0.5e-9,
+                                          "cmls_high_vddl": -4e-9}))
+    assert power["cmls"]["low"] == pytest.approx(3 * VDD + 1 * VDDL, rel=1e-9)
+    assert power["cmls"]["high"] == pytest.approx(0.5 * VDD + 4 * VDDL, rel=1e-9)
+    assert power["cls"]["low"] == pytest.approx(VDD + VDDL, rel=1e-9)
+
+
+def test_leakage_of_an_unpowered_copy_fails():
+    values = leak_values()
+    values["v(cls_high_vdd)"] = 0.0
+    with pytest.raises(bench.BenchError, match="cls_high_vdd"):
+        bench.leak_power(values)
+
+
+@pytest.mark.parametrize("low, high, worse", [(1.5, 1.0, 1.5), (1.0, 1.5, 1.5)])
 def test_leak_ratio_takes_the_worse_state(low, high, worse):
-    print(f"the CMLS draws {-low * 1e9:.1f} and {-high * 1e9:.1f} nA from VDD where the CLS draws 1 nA")
-    currents = {"low_vddl": 0.0, "high_vddl": 0.0, "cls_low_vdd": -1e-9, "cls_high_vdd": -1e-9,
-                "cmls_low_vdd": low, "cmls_high_vdd": high}
-    figures = bench.chain_figures(chain_table(currents=currents))
-    assert figures["leak_ratio_low"] == pytest.approx(-low * 1e9, rel=1e-6)
-    assert figures["leak_ratio_high"] == pytest.approx(-high * 1e9, rel=1e-6)
-    assert figures["leak_ratio"] == pytest.approx(worse, rel=1e-6)
+    print(f"the CMLS leaks {low:.1f} and {high:.1f} times the CLS")
+    leak = {"cls": {"low": 2.0, "high": 2.0}, "cmls": {"low": 2.0 * low, "high": 2.0 * high}}
+    figures = bench.chain_figures(chain_table(), leak)
+    assert figures["leak_ratio_low"] == pytest.approx(low, rel=1e-9)
+    assert figures["leak_ratio_high"] == pytest.approx(high, rel=1e-9)
+    assert figures["leak_ratio"] == pytest.approx(worse, rel=1e-9)
+    assert figures["cmls_leak_nw"] == pytest.approx(low + high, rel=1e-9)
 
 
 @pytest.mark.parametrize("state", ["low", "high"])
 def test_leak_ratio_is_unmeasured_when_one_state_is(state):
     print(f"the CLS copy held {state} draws nothing, so its ratio cannot be taken")
-    figures = bench.chain_figures(chain_table(currents={f"cls_{state}_vdd": 0.0, f"cls_{state}_vddl": 0.0}))
+    leak = {"cls": {"low": 1.0, "high": 1.0}, "cmls": {"low": 1.0, "high": 1.0}}
+    leak["cls"][state] = 0.0
+    figures = bench.chain_figures(chain_table(), leak)
     assert math.isnan(figures[f"leak_ratio_{state}"])
     assert math.isnan(figures["leak_ratio"])
+
+
+def test_leakage_without_an_operating_point_is_unmeasured():
+    figures = bench.chain_figures(chain_table(), None)
+    assert math.isnan(figures["cls_leak_low_nw"]) and math.isnan(figures["leak_ratio"])
+    assert figures["cls_rise_ps"] == pytest.approx(200, abs=1)
+
+
+# Reading the operating point
+
+def printed(values):
+    return "\n".join(f"{name} = {value:.9e}" for name, value in values.items())
+
+
+def test_operating_point_is_read():
+    values = bench.read_operating_point("Circuit: leak\n" + printed(leak_values()), bench.leak_names())
+    assert values == pytest.approx(leak_values())
+
+
+@pytest.mark.parametrize("change", ["missing", "garbled", "twice"])
+def test_bad_operating_point_fails(change):
+    text = printed(leak_values())
+    if change == "missing":
+        text = "\n".join(line for line in text.splitlines() if not line.startswith("i(vcmls_high_vddl)"))
+    elif change == "garbled":
+        text = text.replace("i(vcls_low_vdd) = -1.000000000e-09", "i(vcls_low_vdd) = -1.0O0e-09")
+    else:
+        text += "\ni(vcls_low_vdd) = -1e-09"
+    with pytest.raises(bench.BenchError):
+        bench.read_operating_point(text, bench.leak_names())
+
+
+def run_deck(folder, temp=25):
+    (folder / "run.sp").write_text("\n".join([
+        "* run at tt", f".lib {MODELS} mos_tt", ".option seed=1", f".temp {temp}", f".param vdd={VDD}",
+        f".param vddl={VDDL}", ".include cells.spice", "Vx x 0 1", ".control", ".param inside=1", "tran 1n 2n",
+        ".endc", ".end", ""]))
+
+
+def test_leakage_deck_takes_the_run_header(tmp_path):
+    run_deck(tmp_path, temp=-40)
+    deck = bench.leak_deck(tmp_path / "run.sp").splitlines()
+    assert deck[0].startswith("* hop chain bench, leakage")
+    assert ".temp -40" in deck and f".param vdd={VDD}" in deck and ".include cells.spice" in deck
+    assert ".param inside=1" not in deck and "Vx x 0 1" not in deck
+
+
+def test_leakage_deck_without_models_fails(tmp_path):
+    (tmp_path / "run.sp").write_text("* run\n.temp 25\n.end\n")
+    with pytest.raises(bench.BenchError, match="model library"):
+        bench.leak_deck(tmp_path / "run.sp")
+    with pytest.raises(bench.BenchError, match="missing"):
+        bench.leak_deck(tmp_path / "nothing.sp")
+
+
+def test_leakage_against_hand_calculation(tmp_path):
+    # Run ngspice on resistors in place of the copies: V squared over R from each supply
+    print("running the leakage operating point on resistors")
+    run_deck(tmp_path)
+    (tmp_path / "cells.spice").write_text("* no cells\n")
+    (tmp_path / ".spiceinit").write_text(spiceinit())
+    power = bench.leakage(tmp_path, CASES / "leak_resistors.sp")
+    assert power["cls"]["low"] == pytest.approx(VDD**2 / 1.2 + VDDL**2 / 0.7, rel=1e-4)
+    assert power["cmls"]["high"] == pytest.approx(VDD**2 / 0.6 + VDDL**2 / 0.7, rel=1e-4)
 
 
 def test_ratios_of_cmls_over_cls():
@@ -224,7 +324,7 @@ def test_ratios_of_cmls_over_cls():
     delays = {}
     for stage in range(1, bench.CHAIN_STAGES + 1):
         delays[("cmls", stage, True)] = delays[("cmls", stage, False)] = 250e-12
-    figures = bench.chain_figures(chain_table(delays, currents={"cmls_vdd": -2e-6}))
+    figures = bench.chain_figures(chain_table(delays, currents={"cmls_vdd": -2e-6}), None)
     assert figures["delay_ratio"] == pytest.approx(250 / 200, abs=1e-3)
     assert figures["energy_ratio"] == pytest.approx(3.5 / 2.0, rel=1e-3)
 
@@ -263,7 +363,8 @@ def test_chain_file_is_read_and_printed(tmp_path, monkeypatch, capsys):
     printed = capsys.readouterr().out.splitlines()
     assert "cls_rise_ps = 200" in printed
     assert [line for line in printed if line.startswith("cmls_energy_fj = 2")]
-    assert "leak_ratio = 1" in printed
+    assert "note: leakage not measured: " + str(tmp_path / "run.sp") + ": the chain run's deck is missing" in printed
+    assert not [line for line in printed if line.startswith("leak_ratio")]
 
 
 def garble_number(text):
@@ -287,7 +388,7 @@ def drop_column(text):
 @pytest.mark.parametrize("change, message", [
     (lambda text: None, "no simulation output"),
     (lambda text: "", "empty simulation output"),
-    (drop_column, r"no column for i\(vcmls_high_vddl\)"),
+    (drop_column, r"no column for i\(vcmls_vddl\)"),
     (garble_number, "could not convert"),
     (swap_rows, "time is not increasing"),
     (lambda text: "\n".join(text.splitlines()[:5]) + "\n", "only 4 time points"),
