@@ -26,7 +26,7 @@ Xcls_invert8 cls_x8 cls_a9 vdd vddl 0 hop_clkinvl_2
 Xcls_shift9 cls_a9 cls_x9 vdd cls_vddl 0 hop_lscls_1
 Xcls_invert9 cls_x9 cls_a10 vdd vddl 0 hop_clkinvl_2
 Scls_close cls_a10 cls_a1 start 0 close
-Rcls_hold cls_a1 0 100meg
+Scls_hold cls_a1 0 start 0 hold
 
 * CMLS ring
 Xcmls_shift1 cmls_a1 cmls_x1 vdd cmls_vddl 0 hop_lscmls_1
@@ -48,19 +48,21 @@ Xcmls_invert8 cmls_x8 cmls_a9 vdd vddl 0 hop_clkinvl_2
 Xcmls_shift9 cmls_a9 cmls_x9 vdd cmls_vddl 0 hop_lscmls_1
 Xcmls_invert9 cmls_x9 cmls_a10 vdd vddl 0 hop_clkinvl_2
 Scmls_close cmls_a10 cmls_a1 start 0 close
-Rcmls_hold cmls_a1 0 100meg
+Scmls_hold cmls_a1 0 start 0 hold
 
-* Ramp the supplies up in 1 ns and close both rings at 2 ns, with the first node held low until then.
+* Ramp the supplies up in 1 ns, hold the first node low while the open chain settles, and close both
+* rings at 30 ns, so that a single edge runs round each.
 * A ring's own operating point does not converge on cold silicon, and starting it from all nodes at 0 V
 * sets several edges running round it at once.
-Vstart start 0 PWL(0 0 2n 0 2.01n 1)
+Vstart start 0 PWL(0 0 30n 0 30.01n 1)
 .model close sw vt=0.5 vh=0.1 ron=1 roff=1e12
+.model hold sw vt=0.5 vh=0.1 ron=1e12 roff=1
 
 .control
 set wr_vecnames
 set wr_singlescale
 option numdgt=9
-tran 50p 210n
+tran 50p 250n
 wrdata ring.txt v(cls_a1) v(cmls_a1) v(cls_vddl) v(cmls_vddl)
 quit
 .endc

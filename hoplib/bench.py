@@ -20,10 +20,11 @@ CHAIN_SETTLE = 30e-9
 TIMED_STAGES = range(2, CHAIN_STAGES + 1)
 SAMPLE_GUARD = 100e-12
 
-# The supplies ramp up in the first nanosecond and the ring is closed at 2 ns
-RING_START = 2e-9
-# The first lap of a ring is its start, so it is not measured; 210 ns then holds one more lap at 10 MHz
-RING_PERIODS = 1
+# The ring is closed at 30 ns, once the open chain has settled; its first lap after that is not timed
+RING_START = 30e-9
+RING_PERIODS = 2
+# The last two laps must agree this closely, or the ring has not settled to one edge
+RING_AGREEMENT = 0.01
 
 
 class BenchError(RuntimeError):
@@ -113,12 +114,21 @@ def levels(time, a, x, a_level, x_high, start):
     x follows a, so it should be low before a rises and high before a falls.
     """
     highs, lows = [], []
-    for begin, rising in edges(time, a, a_level, start):
+    found = edges(time, a, a_level, start)
+    for begin, rising in found:
         level = float(np.interp(begin - SAMPLE_GUARD, time, x)) / x_high
         if rising:
             lows.append(1.0 - level)
         else:
             highs.append(level)
+
+    # The end of the run samples the last edge, where it left x a whole half period
+    if found and time[-1] - found[-1][0] >= PERIOD / 2 - SAMPLE_GUARD:
+        level = float(x[-1]) / x_high
+        if found[-1][1]:
+            highs.append(level)
+        else:
+            lows.append(1.0 - level)
     if not highs or not lows:
         raise BenchError("the input has no rising or no falling edge after the settling time")
     return min(highs), min(lows)
@@ -167,6 +177,15 @@ def chain_columns():
     return names
 
 
+def switching(time, values, level, start=CHAIN_SETTLE):
+    """Tell whether a node crosses level at least three times after start and never rests for a period."""
+    found = [t for t, _ in edges(time, values, level, start)]
+    if len(found) < 3:
+        return False
+    gaps = np.diff([start, *found, time[-1]])
+    return bool(gaps.max() < PERIOD)
+
+
 def supply_level(table, name, start):
     """Return the mean level of a supply column after start, which must be steady there."""
     values = table[name][table["time"] >= start]
@@ -178,6 +197,10 @@ def supply_level(table, name, start):
     return level
 
 
+SHIFTER_FIGURES = ("rise_ps", "fall_ps", "delay_ps", "skew_signed_ps", "skew_ps", "stage_ps", "swing_pct", "high_pct",
+                   "low_pct", "overshoot_pct", "energy_vdd_fj", "energy_vddl_fj", "energy_fj")
+
+
 def shifter_figures(table, kind):
     """Return the figures of one chain: delays, skew, swing, overshoot, energy and leakage."""
     time = table["time"]
@@ -186,14 +209,14 @@ def shifter_figures(table, kind):
     if time[-1] < CHAIN_SETTLE + PERIOD:
         raise BenchError(f"the simulation ends at {time[-1]:.3g} s, before one measured cycle")
 
-    # Stages after one whose X stopped switching see no edges, and the stopped stage sets the swing
-    moving = [number for number in range(1, CHAIN_STAGES + 1)
-              if edges(time, table[f"v({kind}_a{number})"], vddl / 2, CHAIN_SETTLE)]
+    # Stages after one whose X stopped switching see their input stop, and the stopped stage sets the swing
+    moving = [number for number in range(1, CHAIN_STAGES + 1) if switching(time, table[f"v({kind}_a{number})"], vddl / 2)]
     if 1 not in moving:
-        raise BenchError(f"the {kind} chain's first input has no edge after the settling time")
+        raise BenchError(f"the {kind} chain's first input does not switch after the settling time")
     live = range(1, CHAIN_STAGES + 1)
     if len(moving) < CHAIN_STAGES:
         live = range(1, next(number for number in live if number not in moving))
+    stopped = len(live) < CHAIN_STAGES
 
     # Delays from A to X, and from A to the next stage's A
     rises, falls, stage = [], [], {True: [], False: []}
@@ -238,6 +261,10 @@ def shifter_figures(table, kind):
     from_vdd = energy(time, table[f"v({kind}_vdd)"], table[f"i(v{kind}_vdd)"], CHAIN_SETTLE, stop) * per_cycle
     from_vddl = energy(time, table[f"v({kind}_vddl)"], table[f"i(v{kind}_vddl)"], CHAIN_SETTLE, stop) * per_cycle
 
+    # A stopped chain draws less than a running one, so its energy is no figure of the shifter
+    if stopped:
+        from_vdd = from_vddl = math.nan
+
     figures = {
         f"{kind}_rise_ps": rise * 1e12,
         f"{kind}_fall_ps": fall * 1e12,
@@ -245,7 +272,7 @@ def shifter_figures(table, kind):
         f"{kind}_skew_signed_ps": (rise - fall) * 1e12,
         f"{kind}_skew_ps": abs(rise - fall) * 1e12,
         f"{kind}_stage_ps": stage_delay * 1e12,
-        f"{kind}_swing_pct": 100.0 * min(min(highs), min(lows)),
+        f"{kind}_swing_pct": 100.0 * (min(highs) + min(lows) - 1.0),
         f"{kind}_high_pct": 100.0 * min(highs),
         f"{kind}_low_pct": 100.0 * min(lows),
         f"{kind}_overshoot_pct": 100.0 * max(beyond),
@@ -349,11 +376,19 @@ def ratio(numerator, denominator):
     return numerator / denominator
 
 
-def chain_figures(table, leak):
-    """Return the figures of both chains, their leakage and the CMLS to CLS ratios."""
+def chain_figures(table, leak, notes=None):
+    """Return the figures of both chains, their leakage and the CMLS to CLS ratios.
+
+    A chain that cannot be measured leaves its own figures unmeasured, with a note added to notes.
+    """
     figures = {}
+    notes = [] if notes is None else notes
     for kind in KINDS:
-        figures.update(shifter_figures(table, kind))
+        try:
+            figures.update(shifter_figures(table, kind))
+        except BenchError as error:
+            notes.append(f"note: {kind} chain not measured: {error}")
+            figures.update({f"{kind}_{name}": math.nan for name in SHIFTER_FIGURES})
         held = leak[kind] if leak else {"low": math.nan, "high": math.nan}
         figures[f"{kind}_leak_low_nw"] = held["low"]
         figures[f"{kind}_leak_high_nw"] = held["high"]
@@ -375,17 +410,21 @@ def ring_columns():
 
 
 def ring_figures(table):
-    """Return the frequency and stage delay of each ring, from the rising edges of its first node."""
+    """Return the frequency and stage delay of each ring, from its last laps after the first one.
+
+    A ring that times fewer laps, or whose last two laps differ, is left unmeasured.
+    """
     time = table["time"]
     figures = {}
     for kind in KINDS:
         vddl = supply_level(table, f"v({kind}_vddl)", RING_START)
         rising = [t for t, up in edges(time, table[f"v({kind}_a1)"], vddl / 2, RING_START) if up][1:]
-        if len(rising) < RING_PERIODS + 1:
+        laps = np.diff(rising)
+        if len(laps) < RING_PERIODS or abs(laps[-1] - laps[-2]) > RING_AGREEMENT * laps[-1]:
             figures[f"{kind}_mhz"] = math.nan
             figures[f"{kind}_stage_ps"] = math.nan
             continue
-        period = (rising[-1] - rising[0]) / (len(rising) - 1)
+        period = float(np.mean(laps[-RING_PERIODS:]))
         figures[f"{kind}_mhz"] = 1e-6 / period
         figures[f"{kind}_stage_ps"] = period / (2 * RING_STAGES) * 1e12
     return figures
@@ -393,14 +432,14 @@ def ring_figures(table):
 
 # Printing
 
-def lines(figures):
+def lines(figures, reason="an output did not switch in time"):
     """Return "name = value" lines; a figure that could not be measured is left out with a note."""
     text = []
     for name, value in figures.items():
         if math.isfinite(value):
             text.append(f"{name} = {value:.6g}")
         else:
-            text.append(f"note: {name} not measured (an output did not switch in time)")
+            text.append(f"note: {name} not measured ({reason})")
     return text
 
 
@@ -413,11 +452,13 @@ def chain_run(folder):
     except BenchError as error:
         leak = None
         notes.append(f"note: leakage not measured: {error}")
-    return lines(chain_figures(table, leak)) + notes
+    figures = chain_figures(table, leak, notes)
+    return lines(figures) + notes
 
 
 def ring_run(folder):
-    return lines(ring_figures(read_table(folder / "ring.txt", ring_columns())))
+    figures = ring_figures(read_table(folder / "ring.txt", ring_columns()))
+    return lines(figures, "the ring timed fewer than two laps after its first, or they differ by more than 1 %")
 
 
 BENCHES = {"chain": chain_run, "ring": ring_run}

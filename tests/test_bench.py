@@ -15,8 +15,8 @@ STEP = 10e-12
 RAMP = 100e-12
 INVERTER = 100e-12
 DELAY = 200e-12
-CHAIN_END = 62e-9
-RING_END = 200e-9
+CHAIN_END = 52e-9
+RING_END = 250e-9
 
 
 def wave(time, start_high, edges, low, high):
@@ -70,13 +70,22 @@ def chain_table(delays=None, highs=None, lows=None, extra=None, currents=None):
     return table
 
 
-def ring_table(periods):
-    """Return a ring bench table with a clean square wave of the given period on each ring's first node, or none."""
+def ring_table(periods, laps=None):
+    """Return a ring bench table with a square wave of the given period on each ring's first node, or none.
+
+    laps maps a kind to a list of lap times that replaces its steady period from the ring's closing on.
+    """
     time = np.arange(0.0, RING_END + STEP / 2, STEP)
     table = {"time": time}
     for kind in bench.KINDS:
         period = periods[kind]
         edges = list(np.arange(period / 2, RING_END - 1e-9, period / 2)) if period else []
+        if laps and kind in laps:
+            edges, at = [], bench.RING_START + 1e-9
+            for lap in laps[kind]:
+                edges += [at, at + lap / 2]
+                at += lap
+            edges.append(at)
         table[f"v({kind}_a1)"] = wave(time, False, edges, 0.0, VDDL)
         table[f"v({kind}_vddl)"] = np.full_like(time, VDDL)
     return table
@@ -101,7 +110,7 @@ def test_delay_is_the_worst_over_stages(slow, fast):
     assert figures["cls_fall_ps"] == pytest.approx(200, abs=0.5)
 
 
-@pytest.mark.parametrize("slow, fast", [(8, 10), (10, 8)])
+@pytest.mark.parametrize("slow, fast", [(6, 8), (8, 6)])
 def test_delay_is_the_worst_over_edges(slow, fast):
     print(f"the falling edge numbered {slow} takes 320 ps and the one numbered {fast} 260 ps")
     table = chain_table({("cls", 4, False, slow): 320e-12, ("cls", 4, False, fast): 260e-12})
@@ -351,6 +360,56 @@ def test_ring_that_does_not_oscillate_is_not_printed(tmp_path, monkeypatch, caps
     assert "cls_mhz = 100" in printed
     assert not [line for line in printed if line.startswith("cmls_mhz") or line.startswith("cmls_stage_ps")]
     assert any(line.startswith("note: cmls_mhz not measured") for line in printed)
+
+
+@pytest.mark.parametrize("last, measured", [(10.09e-9, True), (10.11e-9, False)])
+def test_ring_whose_last_laps_differ_is_not_measured(last, measured):
+    print(f"the CLS ring's last lap takes {last * 1e9:.2f} ns after laps of 10 ns")
+    figures = bench.ring_figures(ring_table({"cls": 10e-9, "cmls": 10e-9}, laps={"cls": [30e-9, 10e-9, 10e-9, last]}))
+    assert math.isfinite(figures["cls_mhz"]) == measured
+    assert figures["cmls_mhz"] == pytest.approx(100, rel=1e-6)
+
+
+def test_ring_laps_before_the_closing_are_not_timed():
+    print("several edges run round the CMLS ring before it closes")
+    table = ring_table({"cls": 10e-9, "cmls": 4e-9}, laps={"cmls": [12e-9, 12e-9, 12e-9, 12e-9]})
+    table["v(cmls_a1)"][table["time"] < bench.RING_START - 1e-9] = 0.0
+    figures = bench.ring_figures(table)
+    assert figures["cmls_mhz"] == pytest.approx(1e3 / 12, rel=1e-6)
+
+
+def test_ring_with_one_lap_is_not_measured():
+    figures = bench.ring_figures(ring_table({"cls": 10e-9, "cmls": 10e-9}, laps={"cls": [150e-9, 60e-9]}))
+    assert math.isnan(figures["cls_mhz"])
+
+
+# Stopped chains
+
+def test_stopped_chain_has_no_energy():
+    print("stage 4 of the CMLS stops switching")
+    figures = bench.chain_figures(chain_table({("cmls", 4, rising): None for rising in (True, False)}), None)
+    assert math.isnan(figures["cmls_energy_fj"]) and math.isnan(figures["energy_ratio"])
+    assert figures["cls_energy_fj"] == pytest.approx(2.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("stops", [36e-9, 41e-9])
+def test_chain_that_stops_in_the_window_keeps_the_other_chain(stops):
+    print(f"stage 3 of the CMLS stops switching at {stops * 1e9:.0f} ns")
+    delays = {("cmls", 3, rising, number): None for rising in (True, False) for number in range(20)
+              if 1e-9 + number * bench.PERIOD / 2 > stops}
+    notes = []
+    figures = bench.chain_figures(chain_table(delays), None, notes)
+    assert figures["cls_rise_ps"] == pytest.approx(200, abs=1)
+    assert figures["cls_swing_pct"] == pytest.approx(100, abs=0.1)
+    assert not math.isfinite(figures["cmls_rise_ps"])
+    assert figures["cmls_swing_pct"] < 90 or math.isnan(figures["cmls_swing_pct"])
+
+
+@pytest.mark.parametrize("high, low, swing", [(0.92, 0.08, 84.0), (1.0, 0.08, 92.0), (0.92, 0.0, 92.0)])
+def test_swing_is_high_minus_low(high, low, swing):
+    print(f"X of stage 5 moves between {low:.2f} and {high:.2f} of VDD")
+    figures = bench.shifter_figures(chain_table(highs={("cls", 5): high}, lows={("cls", 5): low}), "cls")
+    assert figures["cls_swing_pct"] == pytest.approx(swing, abs=0.05)
 
 
 # Reading the simulation output
