@@ -78,8 +78,12 @@ def nominal(runs, corner, vdd=None):
 def text(figures, name, digits=0, scale=1.0):
     value = figures.get(name)
     if value is None or not math.isfinite(value):
-        return "no switch"
-    return f"{value * scale:.{digits}f}"
+        return "not measured"
+    value *= scale
+    # Print a value that rounds to zero as 0, never as -0
+    if round(value, digits) == 0:
+        value = 0.0
+    return f"{value:.{digits}f}"
 
 
 def delay_rows(chain, corners, vdd=None):
@@ -138,15 +142,32 @@ def mismatch_rows(chain):
         worst = {}
         for kind in KINDS:
             swings = [figures.get(f"{kind}_swing_pct", math.nan) for figures in samples]
-            worst[kind] = "no switch" if any(not math.isfinite(value) for value in swings) else f"{min(swings):.1f}"
+            worst[kind] = "not measured" if any(not math.isfinite(value) for value in swings) else f"{min(swings):.1f}"
         delays = [figures.get("cmls_delay_ps", math.inf) for figures in samples]
-        delay = "no switch" if any(not math.isfinite(value) for value in delays) else f"{max(delays):.0f}"
+        delay = "not measured" if any(not math.isfinite(value) for value in delays) else f"{max(delays):.0f}"
         supply = f"{vdd:.2f}" if vdd else "corner's"
         lines.append(f"| {corner} | {supply} | {vddl:.2f} | {len(samples)} | {worst['cls']} | {worst['cmls']} | {delay} |")
     return lines
 
 
 # Plots
+
+def sweep_misses(chain):
+    """Return the points of the nominal runs at which a CMLS to CLS ratio is 1 or more, or was not measured."""
+    lines = ["| Corner | VDD (V) | VDDL (V) | Delay ratio | Energy ratio | Leakage ratio |", "|---|---|---|---|---|---|"]
+    for corner, vdd, vddl, sample, figures in sorted(chain, key=lambda run: (CORNERS.index(run[0]), run[1] or 0, run[2])):
+        if sample is not None:
+            continue
+        ratios = [figures.get(name, math.nan) for name in ("delay_ratio", "energy_ratio", "leak_ratio")]
+        if all(math.isfinite(value) and value < 1.0 for value in ratios):
+            continue
+        supply = f"{vdd:.2f}" if vdd else "corner's"
+        cells = ["not measured" if not math.isfinite(value) else f"{value:.2f}" for value in ratios]
+        lines.append(f"| {corner} | {supply} | {vddl:.2f} | {' | '.join(cells)} |")
+    if len(lines) == 2:
+        return ["At every other point of the sweep the CMLS beats the CLS in delay, energy and leakage."]
+    return ["The same over every run of the sweep, where the specification has no ratio row:", "", *lines]
+
 
 def plot(chain, path):
     import matplotlib
@@ -235,7 +256,7 @@ def write(folder, doc, limits):
               "## Mismatch", "", "Each sample is one chain run with the kit's mismatch models and a fixed seed.", "",
               *mismatch_rows(chain), "",
               "## Misses", "", "Points at which the CMLS does not beat the CLS, from `study/misses.py` on the same run.", "",
-              *misses_text(folder / "values.csv", limits), ""]
+              *misses_text(folder / "values.csv", limits), "", *sweep_misses(chain), ""]
     (doc / "datasheet.md").write_text("\n".join(lines))
     return doc / "datasheet.md", image
 
@@ -247,7 +268,7 @@ def main():
     parser.add_argument("--doc", type=Path, default=DOC)
     args = parser.parse_args()
     try:
-        written = write(args.runs, args.doc, args.limits)
+        written = write(args.runs.resolve(), args.doc.resolve(), args.limits.resolve())
     except DatasheetError as error:
         sys.exit(f"error: {error}")
     print("wrote " + " and ".join(str(path) for path in written))

@@ -347,9 +347,10 @@ DEVICE = re.compile(r"^(X\S+ .* sg13_lv_[np]mos )w=([0-9.]+)u (.*)$")
 
 
 def with_layout(dut_text, dut_name):
-    """Return a schematic netlist with the wiring and diffusion of its drawn cell added.
+    """Return a schematic netlist with the wiring of its drawn cell added, and diffusion set from each width.
 
-    The schematic has neither, and a search without them chose devices that the extracted cells made slow.
+    The schematic has no wiring, and a search without it chose devices that the extracted cells made slow.
+    Without ad and as the kit's model takes 0.34 um of diffusion, so the 0.2 um set here is less than that.
     """
     wiring = WIRING_FF.get(dut_name, {})
     lines = []

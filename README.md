@@ -21,7 +21,7 @@ The cells built so far are listed below. Every row cell also has the pins VDD, V
 | hop_tiehi | H = 1 | H (VDD) | 4 |
 | hop_tielo | L = 0 | L (VDD) | 4 |
 | hop_lscls_1 | X = A, conventional cross-coupled level shifter (CLS) | A (VDDL), X (VDD) | 19 |
-| hop_lscmls_1 | X = A, contention-mitigated level shifter (CMLS) | A (VDDL), X (VDD) | 24 |
+| hop_lscmls_1 | X = A, contention-mitigated level shifter (CMLS) | A (VDDL), X (VDD) | 23 |
 | hop_clkinvl_2 | Y = !A, two-finger clock inverter on VDDL | A (VDD or VDDL), Y (VDDL) | 4 |
 | hop_clkbuf_8 | X = A, X8 clock buffer with balanced edges | A, X (VDD) | 13 |
 
@@ -216,10 +216,13 @@ The CLS and the CMLS are compared as in Figure 10 of *Low-power High-speed Level
 
 | Bench | Circuit | Figures (per shifter, `cls_` or `cmls_`) |
 |---|---|---|
-| `benches/chain.sp` | two chains of eight stages, each a shifter followed by hop_clkinvl_2, driven at 100 MHz, and one copy of each shifter held with A low and one with A high | `rise_ps`, `fall_ps`, `delay_ps` (their mean), `skew_ps` and `skew_signed_ps` (rise minus fall), `stage_ps`, `swing_pct`, `overshoot_pct`, `energy_vdd_fj`, `energy_vddl_fj`, `energy_fj`, `leak_low_nw`, `leak_high_nw`, and the ratios `delay_ratio`, `energy_ratio` and `leak_ratio` |
+| `benches/chain.sp` | two chains of eight stages, each a shifter followed by hop_clkinvl_2, driven at 100 MHz | `rise_ps`, `fall_ps`, `delay_ps` (their mean), `skew_ps` and `skew_signed_ps` (rise minus fall), `stage_ps`, `swing_pct`, `overshoot_pct`, `energy_vdd_fj`, `energy_vddl_fj`, `energy_fj`, `leak_low_nw`, `leak_high_nw`, and the ratios `delay_ratio`, `energy_ratio` and `leak_ratio` |
+| `benches/chain_leak.sp` | one copy of each shifter held with A low and one with A high, each loaded by hop_clkinvl_2, as an operating point | the leakage figures of the chain |
 | `benches/ring.sp` | nine such stages closed into a ring, one ring for each shifter | `mhz`, `stage_ps` |
 
-The decks write their waveforms, and `hoplib/bench.py` computes the figures from them as the bench's post script. Delays run from A at VDDL/2 to X at VDD/2 and are the worst over stages 2 to 8 and the edges after 30 ns. The swing is the worse settled level of X over all stages, taken 100 ps before each edge of A, and the overshoot is the largest step of X beyond either rail. Energy is drawn per shifter and cycle from the shifters' own VDD and VDDL sources, over whole cycles. Leakage is the mean supply power of the held copies, and `leak_ratio` is the CMLS to CLS ratio of the worse state, because a stopped clock can rest in either. A figure that cannot be measured, such as the delay of a shifter that does not switch, is left out with a note, so its row fails. The chain runs with a 20 ps maximum step and the ring with 50 ps, because a coarser step moved the CMLS's skew by tens of picoseconds. The ring is closed by a switch at 1 ns, so that its operating point is that of an open chain, and its frequency is taken from the rising edges of its first node after the first one.
+The chain deck writes its waveforms, and `hoplib/bench.py`, the bench's post script, computes the figures from them. It then runs the leakage deck in the same run folder, with the models, corner, seed and parameters of the chain's own deck, because on cold silicon the held nodes are still settling after tens of nanoseconds and a transient cannot give their leakage. Delays run from A at VDDL/2 to X at VDD/2 and are the worst over stages 2 to 8 and the edges after 30 ns. The swing is the worst high level of X minus its worst low level, over all stages, each taken 100 ps before an edge of A. The overshoot is the largest step of X beyond either rail. Energy is drawn per shifter and cycle from the shifters' own VDD and VDDL sources, over whole cycles. `leak_ratio` is the CMLS to CLS ratio of the worse state, because a stopped clock can rest in either.
+
+A figure that cannot be measured is left out with a note, so its row fails. Where a shifter stops switching, the stages after it stop too: its own swing shows the fault, the delays and energy of that chain are left out, and the other chain's figures stand. The supplies ramp up from 0 V in 1 ns, because the operating point of a chain at full supply did not always converge on cold silicon at 1.32 V. The chain runs for 52 ns with a 40 ps maximum step, which stays within 1.1 ps of a 20 ps step in delay and within 2 ps in skew at typ and cold. The ring holds its first node low while the open chain settles and closes through a switch at 30 ns, so that a single edge runs round it. Its frequency comes from the last two laps of the 250 ns run after the first, which must agree within 1 %, so a ring slower than about 13.6 MHz is left unmeasured.
 
 You can run a bench at one point while you work:
 
@@ -244,12 +247,12 @@ With the current list, `make` prints the following:
 
 | Item | Value |
 |---|---|
-| Row width | 84 sites (40.32 um) |
-| Array size | 40.32 by 10.08 um |
+| Row width | 83 sites (39.84 um) |
+| Array size | 39.84 by 10.08 um |
 | Taps in each row | 3 |
-| Largest tap spacing | 31.20 um in the lower row, 36.00 um in the upper row |
+| Largest tap spacing | 30.72 um in the lower row, 35.52 um in the upper row |
 
-The listed cells take 75 sites. Two taps 36 um apart hold 72 sites between them, so a third tap is placed in each row. The two rows hold their cells in opposite orders, so the third tap falls at a different place in each.
+The listed cells take 74 sites. Two taps 36 um apart hold 72 sites between them, so a third tap is placed in each row. The two rows hold their cells in opposite orders, so the third tap falls at a different place in each.
 
 signoff checks hop_array as a `[[cell]]` with `row = false`. DRC runs the kit's rules, latch-up rules included, over the whole array. LVS compares the body of every transistor, so a VDDL NWell that floats or is tied to the wrong supply fails, although the tap's own LVS has no device to see it. Two faults in `tests/faults/` damage the hop_tap subcell of the built array to prove this:
 
@@ -284,7 +287,7 @@ signoff run signoff/hop.toml --only faults
 | `signoff/` | `hop.toml`, the locked `hop.limits.toml`, and `pending` |
 | `results/` | study results with the commit that made them |
 | `doc/` | row template document, design review table, shifter datasheet |
-| `benches/` | chain and ring decks that signoff runs |
+| `benches/` | chain, leakage and ring decks that signoff runs |
 | `tests/` | unit tests, with `tests/cases/` for inputs written here, `tests/fixtures/` for files taken from elsewhere and `tests/faults/` for planted faults |
 
 ## Run time
