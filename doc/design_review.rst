@@ -101,7 +101,7 @@ A second reviewer read the requirements and the plan after the first cells were 
      - At VDDL 0.65 V on cold slow silicon at VDD 1.32 V, the input nmos keeps 0.10 V of overdrive against 0.75 V on the cross-coupled pmos, so it must be about 53 times as strong. That point was never simulated or gated. On the schematic the committed CLS does not switch there (X stays low), while the CMLS reaches full swing with 1304 ps on its worse edge, against a bound of 1200 ps.
      - high
      - Swing and mismatch rows for both shifters and a CMLS delay row at cold and VDD 1.32 V are in the locked specification. The sizing search reads its points from the specification, so it now gates cold at VDD 1.32 V with VDDL 0.65 and 1.2 V.
-     - ``.venv-hdl/bin/python study/size_shifters.py --committed`` (``results/committed_points.md``) for the schematic. The chain bench rows ``cls_swing_cold_high_vdd``, ``cmls_swing_cold_high_vdd``, ``cls_mismatch_high_vdd``, ``cmls_mismatch_high_vdd`` and ``cmls_delay_cold_high_vdd`` come with the Figure 10 study, where both shifters are sized again. They stand on the pending list until then.
+     - ``results/sizing.md`` for the schematic, and the chain bench rows after extraction. ``cls_swing_cold_high_vdd`` and ``cmls_swing_cold_high_vdd`` pass (99.5 and 99.8 %). ``cls_mismatch_high_vdd`` (18 of 20 samples below 90 %), ``cmls_mismatch_high_vdd`` (6 of 20) and ``cmls_delay_cold_high_vdd`` (2168 ps) stand on the pending list for the shifter rework.
    * - R16
      - With CLK_H selected, EN from the lane has no fixed phase to the clock it gates. A shifted EN that reaches the gate's latch as CLK rises leaves the latch output moving while the AND gate opens, and some of the 16 latches can take a runt pulse.
      - high
@@ -237,3 +237,63 @@ Building the cells changed how they are laid out: the stick's columns are compac
      - medium
      - Every column is snapped to the 5 nm grid, and the generator refuses a finger whose PCell drew no contact. No such length or finger is used yet. The sizing search keeps total widths on 10 nm, not each finger's, so this stays a known weakness.
      - The generator's own error, and signoff drc.
+
+Shifter study
+-------------
+
+The chain, leakage and ring benches, the figures that ``hoplib/bench.py`` takes from them, the misses list and the datasheet writer were reviewed by a reviewer who had no part in them and got the requirements, the plan and the locked specification. The reviewer ran the benches at single points with ``signoff sim`` and modified copies of their decks. The sizing search was run twice in this study. The first search, on the bare schematic, chose 0.15 um fingers that the extracted CMLS made 19 % slower than the sizes before it (663 against 556 ps at typ and VDDL 0.65 V), so the second search added the drawn cells' wiring to the bench and started from the drawn sizes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix (or reason for none)
+     - Covered by
+   * - F1
+     - The ring was closed at 2 ns through a 100 Mohm hold, which did not hold the first node, and edges of the open chain's start were still running round it. It read 38.7 and 54.9 MHz at cold and VDDL 0.65 V, where the settled rings run at 20.7 and 22.8 MHz.
+     - high
+     - A switch holds the first node low until 30 ns and another closes the ring then. The frequency comes from the last two laps, which must agree within 1 %. A ring under about 13.6 MHz times too few laps in 250 ns and is left unmeasured, so its row fails though the bound is 10 MHz.
+     - ``tests/test_bench.py`` (laps that differ by 0.9 and 1.1 %, laps before the closing, one lap only), and the cls_ring and cmls_ring rows at cold (19.4 and 24.1 MHz).
+   * - F2
+     - The leakage of the held copies was read from the transient. On cold silicon their nodes are still settling after 30 ns, and the CLS's leakage came out at -31 pW, against 3.2 pW from an operating point.
+     - high
+     - The post script runs ``benches/chain_leak.sp`` as an operating point in the chain's run folder, with the chain deck's models, corner, seed and parameters.
+     - ``tests/test_bench.py`` (resistors in place of the copies against V squared over R, and a deck without models), and ``tests/test_bench_cross.py`` (a second operating point of the extracted cells within 10 %).
+   * - F3
+     - The operating point of the whole chain at full supply did not converge on cold silicon at VDD 1.32 V, so every row lost that point.
+     - high
+     - Every supply ramps up from 0 V in 1 ns, and the clock starts at 2 ns.
+     - The rows at cold and VDD 1.32 V, which now give figures.
+   * - F4
+     - With a 200 ps maximum step the chain read the CMLS's skew at typ and VDDL 0.65 V as 31 ps, against 89 ps at 20 and 10 ps.
+     - high
+     - The chain runs with a 40 ps step over 52 ns, which stays within 1.1 ps in delay and 2 ps in skew of a 20 ps step at typ and cold. The ring runs with 50 ps.
+     - A comparison run once on copies of the chain deck, not held by a test.
+   * - F5
+     - A chain that stopped printed an energy and an energy ratio for eight shifters, and at typ and VDDL 0.5 V the ratio read 1.46. A chain that stopped inside the measured window voided the other chain's figures too.
+     - medium
+     - Each chain is measured alone. A stage whose input rests for a period or crosses fewer than three times counts as stopped, the stage before it gives the swing, and that chain's delays and energy are left unmeasured. The run's end samples the last edge.
+     - ``tests/test_bench.py`` (a chain that stops at stage 3 or 8, or at 36 or 41 ns, and one whose first input never moves).
+   * - F6
+     - The swing was the worse margin to either rail, so an output between 8 and 92 % of VDD read 92 %.
+     - low
+     - The swing is the worst high level minus the worst low level. The sizing search still uses the worse margin, and no drawn output came near the difference.
+     - ``tests/test_bench.py`` (92 and 8 % reads 84 %).
+   * - F7
+     - The misses list sees only the points of the ratio rows, which are all that ``spec/values.csv`` holds.
+     - low
+     - The datasheet adds the ratios of every other run without mismatch, read from the runs' own figures.
+     - The second table of the datasheet's misses section.
+   * - F8
+     - The wiring-aware search sets each device's drain and source diffusion to 0.2 um times its width, while the kit's model takes 0.34 um when none is given, so the bench has less diffusion than the bare schematic.
+     - low
+     - None in this study. The search's bench read 840 ps at typ for the CMLS that the extracted chain gives as 717 ps. The rework sizes again and should leave the kit's diffusion in place.
+     - The rework's sizing.
+   * - F9
+     - The sizing search holds every device to its drawn finger count, so the CLS's input nmos stays at one finger of 1.18 um. On cold silicon at VDD 1.32 V the CLS reaches full swing without mismatch (99.5 %), but 18 of 20 mismatch samples fall below 90 %.
+     - medium
+     - None in this study, which sizes the shifters as they stand. The rework redraws both.
+     - ``hop:spec:cls_mismatch_high_vdd`` and ``hop:spec:cmls_mismatch_high_vdd`` on the pending list.

@@ -166,7 +166,7 @@ def sweep_misses(chain):
         lines.append(f"| {corner} | {supply} | {vddl:.2f} | {' | '.join(cells)} |")
     if len(lines) == 2:
         return ["At every other point of the sweep the CMLS beats the CLS in delay, energy and leakage."]
-    return ["The same over every run of the sweep, where the specification has no ratio row:", "", *lines]
+    return ["Over every run of the sweep without mismatch, ratio rows or not, these points miss:", "", *lines]
 
 
 def plot(chain, path):
@@ -199,8 +199,13 @@ def plot(chain, path):
 
 # Document
 
+def shown(path):
+    """Return a path relative to the repository where it lies inside it, for the committed text."""
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
 def misses_text(values, limits):
-    done = subprocess.run([sys.executable, str(ROOT / "study" / "misses.py"), str(values), "--spec", str(limits)],
+    done = subprocess.run([sys.executable, "study/misses.py", shown(values), "--spec", shown(limits)],
                           capture_output=True, text=True, cwd=ROOT)
     if done.returncode != 0:
         raise DatasheetError(f"study/misses.py failed: {done.stderr.strip() or done.stdout.strip()}")

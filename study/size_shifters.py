@@ -604,11 +604,13 @@ def skew_ratio(results, spec):
 
 
 def goal_ratio(cell, results, spec):
-    """Return how far a full-swing candidate is from its goals: balanced edges for both, and delay for the CMLS."""
-    ratio = skew_ratio(results, spec)
-    if cell.kind == "cmls":
-        ratio = max(ratio, delay_ratio(results, spec))
-    return ratio
+    """Return how far a full-swing candidate is from its goals: balanced edges and delay for the CMLS.
+
+    The CLS is the paper's reference, so it has none beyond full swing, and area decides.
+    """
+    if cell.kind != "cmls":
+        return 0.0
+    return max(skew_ratio(results, spec), delay_ratio(results, spec))
 
 
 def score(cell, sizes, results, spec):
@@ -762,11 +764,10 @@ def search_lines(facts, spec):
         f"The search scored every candidate at the {len(spec.gated)} gated points at once. "
         f"A candidate passed when X reached the swing of its row at every point and each edge of X crossed VDD/2 within "
         f"{SETTLE_LIMIT_PS / 1000:.1f} ns, 70 % of the half period, to leave room for mismatch. "
-        f"Among passing candidates, both cells were then driven to {DELAY_GOAL:.1f} times their skew bounds "
-        f"({skews}), the CMLS also to {DELAY_GOAL:.1f} times its delay bounds on the worse edge ({delays}), "
-        "and both cells were then driven to the least gate area. "
-        f"The worse of these ratios is rounded up to steps of {DELAY_BIN:.3f}, so that area decides between sizings in the same step. "
-        "The CLS has no skew row of its own, so the CMLS's bound stands in as its balance goal. "
+        f"Among passing candidates, the CMLS was then driven to {DELAY_GOAL:.1f} times its skew bounds "
+        f"({skews}) and its delay bounds on the worse edge ({delays}), and both cells were then driven to the least gate area. "
+        f"The worse of the CMLS's ratios is rounded up to steps of {DELAY_BIN:.3f}, so that area decides between sizings in the same step. "
+        "The CLS, the paper's reference, was scored on full swing and area alone. "
         "The first candidate is the drawn cell's own sizing. "
         "Every device keeps the finger count of the drawn cell, so that the committed sticks still hold it, "
         "and finger widths and lengths are on a 10 nm grid.",
@@ -780,6 +781,7 @@ def search_lines(facts, spec):
         f"| Failed simulations | {facts['failed']} |",
         f"| Workers | {facts['workers']} |",
         *[f"| {cell.name} | {summary['random_passed']} random candidates passed, final score {score_text(summary['score'])} |"
+          if summary else f"| {cell.name} | not searched in this run; the drawn sizes were kept |"
           for cell, summary in facts["summaries"].items()],
         f"| Wall time | {facts['minutes']:.1f} minutes |",
         "",
@@ -877,10 +879,10 @@ def outcome_lines(finals, spec):
 
 def write_markdown(path, finals, facts, spec):
     if facts["search"]:
-        title, made = "Shifter sizing", f"`{COMMAND}`"
+        title, made = "Shifter sizing", f"`{facts['command']}`"
         method = "Both shifters were sized on the schematic netlist written by `hoplib/shifter.py`. "
     else:
-        title, made = "Committed shifters at the sizing points", f"`{COMMAND} --committed`"
+        title, made = "Committed shifters at the sizing points", f"`{facts['command']}`"
         method = ("The committed schematic netlists in `views/spice` were simulated, without a search, "
                   f"at the {len(spec.gated)} gated and {len(spec.printed)} printed points of the sizing search. ")
     lines = [
@@ -936,6 +938,8 @@ def main():
     parser.add_argument("--generations", type=int, default=90)
     parser.add_argument("--children", type=int, default=6)
     parser.add_argument("--workers", type=int, default=max(1, min(6, (os.cpu_count() or 3) - 2)))
+    parser.add_argument("--cell", action="append", choices=[cell.name for cell in CELLS],
+                        help="search only this cell and keep the other's drawn sizes (may be given twice)")
     parser.add_argument("--committed", action="store_true", help="simulate the committed netlists at every point, without a search")
     parser.add_argument("--limits", type=Path, default=LIMITS, help="the locked specification")
     parser.add_argument("--out", type=Path, default=ROOT / "results", help="folder for the tables")
@@ -960,6 +964,9 @@ def main():
         else:
             best = {}
             for cell in CELLS:
+                if args.cell and cell.name not in args.cell:
+                    best[cell], summaries[cell] = committed_sizes(cell)[1], None
+                    continue
                 rng = random.Random(f"{args.seed}:{cell.name}")
                 best[cell], summaries[cell] = search(cell, evaluator, rng, args.samples, args.generations, args.children, spec)
             search_simulations = evaluator.simulations
@@ -971,6 +978,7 @@ def main():
                 print(f"{cell.name}:\n{sizes_literal(best[cell])}", flush=True)
 
     facts = {
+        "command": " ".join([COMMAND, *sys.argv[1:]]),
         "search": not args.committed,
         "commit": commit(),
         "seed": args.seed,
@@ -986,7 +994,7 @@ def main():
         "summaries": summaries,
     }
     stem = "committed_points" if args.committed else "sizing"
-    command = f"{COMMAND} --committed" if args.committed else COMMAND
+    command = " ".join([COMMAND, *sys.argv[1:]])
     args.out.mkdir(parents=True, exist_ok=True)
     write_csv(args.out / f"{stem}.csv", finals, spec, command)
     write_markdown(args.out / f"{stem}.md", finals, facts, spec)

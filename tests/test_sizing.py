@@ -289,8 +289,7 @@ def test_skew_ratio_is_the_worst_point(worst):
     assert sizing.skew_ratio(results, SPEC) == pytest.approx(0.9)
 
 
-@pytest.mark.parametrize("kind", ["cls", "cmls"])
-@pytest.mark.parametrize("step, tier", [(0.002, 1), (-0.002, 0)])
+@pytest.mark.parametrize("kind, step, tier", [("cmls", 0.002, 1), ("cmls", -0.002, 0), ("cls", 0.002, 0)])
 def test_skew_goal_just_past_and_inside(kind, step, tier):
     cell = sizing.Cell(f"hop_ls{kind}_1", kind)
     sizes = {device: (0.15, 0.13, 1) for device in ("mn1", "mn2")}
@@ -311,10 +310,12 @@ def test_cmls_goal_is_the_worse_of_skew_and_delay(order):
     assert sizing.goal_ratio(cell, results, SPEC) == pytest.approx(0.95)
 
 
-def test_cls_goal_ignores_delay():
+def test_cls_goal_ignores_delay_and_skew():
     cell = sizing.Cell("hop_lscls_1", "cls")
     key = ("typ", 1.2, 0.65)
     results = full_results(SPEC, {key: 5 * SPEC.delay_bounds[key]})
+    for result in results.values():
+        result["skew_ps"] = 500.0
     assert sizing.goal_ratio(cell, results, SPEC) == 0.0
 
 
@@ -348,3 +349,25 @@ def test_broken_specification_fails(tmp_path, old, new):
 def test_missing_specification_fails(tmp_path):
     with pytest.raises(sizing.SpecificationError, match="missing"):
         sizing.read_specification(tmp_path / "hop.limits.toml")
+
+
+# Wiring of the drawn cells in the bench
+
+def test_layout_parasitics_are_added_inside_the_subcircuit():
+    text = (ROOT / "views" / "spice" / "hop_lscmls_1.spice").read_text()
+    lines = sizing.with_layout(text, "hop_lscmls_1").splitlines()
+    ends = lines.index(".ends")
+    wires = [line for line in lines if line.startswith("Cwire_")]
+    assert len(wires) == len(sizing.WIRING_FF["hop_lscmls_1"])
+    assert all(lines.index(line) < ends for line in wires)
+    assert "Cwire_ac ac VSS 4.5f" in lines
+    mn1 = next(line for line in lines if line.startswith("Xmn1 "))
+    width = float(mn1.split("w=")[1].split("u")[0])
+    assert f"ad={width * sizing.DIFFUSION_UM:.4f}p" in mn1 and f"ps={2 * (width + sizing.DIFFUSION_UM):.3f}u" in mn1
+
+
+def test_a_cell_without_wiring_gets_diffusion_only():
+    text = ".subckt hop_other A X VDD VDDL VSS\nXm X A VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1\n.ends\n"
+    lines = sizing.with_layout(text, "hop_other").splitlines()
+    assert not [line for line in lines if line.startswith("Cwire_")]
+    assert lines[1].endswith("ad=0.2000p as=0.2000p pd=2.400u ps=2.400u")
