@@ -101,7 +101,7 @@ A second reviewer read the requirements and the plan after the first cells were 
      - At VDDL 0.65 V on cold slow silicon at VDD 1.32 V, the input nmos keeps 0.10 V of overdrive against 0.75 V on the cross-coupled pmos, so it must be about 53 times as strong. That point was never simulated or gated. On the schematic the committed CLS does not switch there (X stays low), while the CMLS reaches full swing with 1304 ps on its worse edge, against a bound of 1200 ps.
      - high
      - Swing and mismatch rows for both shifters and a CMLS delay row at cold and VDD 1.32 V are in the locked specification. The sizing search reads its points from the specification, so it now gates cold at VDD 1.32 V with VDDL 0.65 and 1.2 V.
-     - ``results/sizing.md`` for the schematic, and the chain bench rows after extraction. ``cls_swing_cold_high_vdd`` and ``cmls_swing_cold_high_vdd`` pass (99.5 and 99.8 %). ``cls_mismatch_high_vdd`` (18 of 20 samples below 90 %), ``cmls_mismatch_high_vdd`` (6 of 20) and ``cmls_delay_cold_high_vdd`` (2168 ps) stand on the pending list for the shifter rework.
+     - ``results/sizing.md`` for the schematic, and the chain bench rows after extraction. ``cls_swing_cold_high_vdd`` and ``cmls_swing_cold_high_vdd`` pass (99.97 and 99.8 %). ``cls_mismatch_high_vdd`` (18 of 20 samples below 90 %), ``cmls_mismatch_high_vdd`` (6 of 20) and ``cmls_delay_cold_high_vdd`` (2168 ps) stand on the pending list for the shifter rework.
    * - R16
      - With CLK_H selected, EN from the lane has no fixed phase to the clock it gates. A shifted EN that reaches the gate's latch as CLK rises leaves the latch output moving while the AND gate opens, and some of the 16 latches can take a runt pulse.
      - high
@@ -241,7 +241,7 @@ Building the cells changed how they are laid out: the stick's columns are compac
 Shifter study
 -------------
 
-The chain, leakage and ring benches, the figures that ``hoplib/bench.py`` takes from them, the misses list and the datasheet writer were reviewed by a reviewer who had no part in them and got the requirements, the plan and the locked specification. The reviewer ran the benches at single points with ``signoff sim`` and modified copies of their decks. The sizing search was run twice in this study. The first search, on the bare schematic, chose 0.15 um fingers that the extracted CMLS made 19 % slower than the sizes before it (663 against 556 ps at typ and VDDL 0.65 V), so the second search added the drawn cells' wiring to the bench and started from the drawn sizes.
+The chain, leakage and ring benches, the figures that ``hoplib/bench.py`` takes from them, the misses list and the datasheet writer were reviewed by a reviewer who had no part in them and got the requirements, the plan and the locked specification. The reviewer ran the benches at single points with ``signoff sim`` and modified copies of their decks. The sizing search was run three times in this study. The first, on the bare schematic, chose 0.15 um fingers that the extracted CMLS made 19 % slower than the sizes before it (663 against 556 ps at typ and VDDL 0.65 V), so the second added the drawn cells' wiring to the bench and started from the drawn sizes. Both first scored the CLS on balanced edges as well. The plan sizes the CLS, the paper's reference, only as far as the range requires, so the third search sized the CLS alone on full swing and area, and the CMLS kept the sizes of the second. The smaller CLS leaves the CMLS slower than its sizes before this study (717 against 556 ps at typ), and 0.82 to 0.90 times the CLS's delay, short of the 0.8 of ``cmls_faster_low``.
 
 .. list-table::
    :header-rows: 1
@@ -293,7 +293,7 @@ The chain, leakage and ring benches, the figures that ``hoplib/bench.py`` takes 
      - None in this study. The search's bench read 840 ps at typ for the CMLS that the extracted chain gives as 717 ps. The rework sizes again and should leave the kit's diffusion in place.
      - The rework's sizing.
    * - F9
-     - The sizing search holds every device to its drawn finger count, so the CLS's input nmos stays at one finger of 1.18 um. On cold silicon at VDD 1.32 V the CLS reaches full swing without mismatch (99.5 %), but 18 of 20 mismatch samples fall below 90 %.
+     - The sizing search holds every device to its drawn finger count, so the CLS's input nmos stays at one finger of 1.18 um. On cold silicon at VDD 1.32 V the CLS reaches full swing without mismatch (99.97 %), but 18 of 20 mismatch samples fall below 90 %.
      - medium
      - None in this study, which sizes the shifters as they stand. The rework redraws both.
      - ``hop:spec:cls_mismatch_high_vdd`` and ``hop:spec:cmls_mismatch_high_vdd`` on the pending list.
