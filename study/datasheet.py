@@ -213,11 +213,12 @@ def misses_text(values, limits):
 
 
 def write(folder, doc, limits):
+    # Stamp the commit before the plot is written, which would mark the tree as changed
+    stamp = commit()
     chain = read_runs(folder, "chain")
     ring = read_runs(folder, "ring")
     image = doc / "datasheet_vddl.png"
     plot(chain, image)
-    stamp = commit()
     made = (f"Made at commit {stamp} by `{SIGNOFF_COMMAND}` followed by `{COMMAND}`, "
             "from the runs on the extracted netlists.")
     high = [corner for corner in CORNERS if nominal(chain, corner, 1.32)]
