@@ -1,14 +1,18 @@
 # Run time
 
-The stage times below were printed by `.ci/run` on a clean clone of commit b5b0973, run with an empty HOME on the 8-core development machine. The build drew every cell from its committed routes.
+The stage times below were printed by `.ci/run` on a clean clone of commit bc48e22, run with an empty HOME on the 8-core development machine. The build drew every cell from its committed routes.
 
 | Stage | Time (s) |
 |---|---|
-| Environments (`make environments`: `.venv` and `.venv-hdl` from the package registry) | 48 |
-| Build (`make -j8 all`: netlists, layouts, LEF, the abutment array) | 4 |
-| Unit tests (`make unit`, 199 tests) | 33 |
-| Sign-off (`signoff run signoff/hop.toml`) | 31 |
-| Whole `.ci/run`, with the apt check | 116 |
+| Environments (`make environments`: `.venv` and `.venv-hdl` from the package registry) | 89 |
+| Build (`make -j8 all`: netlists, layouts, LEF, the abutment array) | 7 |
+| Unit tests (`make unit`, 365 tests, with the bench cross-checks' three `signoff sim` runs) | 260 |
+| Sign-off (`signoff run signoff/hop.toml`) | 847 |
+| Whole `.ci/run`, with the apt check | 1203 |
+
+In that sign-off run the spec check took 728 s on 8 workers for 88 chain runs (60 of them mismatch samples), 15 ring runs and the 88 leakage operating points that the chain's post script runs. The faults check took 116 s, most of it the chain runs of `cmls_no_series_pmos`. One chain run takes about 45 s and one ring run about 2 minutes on one core, so the benches need up to about 78 core-minutes, over the plan's 60 core-minutes for the whole sign-off on 2 cores.
+
+The shifter sizing searches of the Figure 10 study (`study/size_shifters.py`) took 65.3 minutes (both cells, 13200 simulations on 6 workers, bare schematic), 20.1 minutes (both cells, 30 random candidates and 40 generations each, with the drawn wiring, on 7 workers) and 10.7 minutes (the CLS alone, the same budget), as `results/sizing.md` records for the last.
 
 Without committed routes, or after a change to a stick, a schematic or the generator, the router runs again. Routing each cell from scratch on one core (`.venv/bin/python -m hoplib.layout cells/NAME/stick.txt build/views/spice/NAME.spice OUT.gds --write-routes OUT.txt`, at commit 96b5bc9) took:
 
@@ -24,3 +28,5 @@ For commit a03d7b4, `make routes` routed the tap, the CLS and the CMLS again bec
 For commit d07216e, `make routes` routed every cell again because the generator had changed (an empty stick takes no room, and a one-site cell gets a wider strap). It took 8.7 minutes of wall time, almost all of it the CMLS, while a DRC run shared the machine. The new cells route in seconds: hop_clkbuf_8 took 2.4 s and hop_clkinvl_2 1.0 s on one core.
 
 For commit 7cff55f, `make -j8 routes` routed every cell again because the generator had changed (a strap that runs edge to edge is judged in the row, and contacts beside a stick's own via are dropped). It took 8.1 minutes of wall time, almost all of it the CMLS on one core.
+
+For commit c4c7dcd and the two before it, the shifters were routed again at their new sizes, several site counts at once on separate cores. The CLS routed at 19 sites in under a minute. The CMLS took about 14 minutes at 23 sites, and the router gave up after its 60 rounds at 22 and at 24 sites.
