@@ -29,4 +29,4 @@ For commit d07216e, `make routes` routed every cell again because the generator 
 
 For commit 7cff55f, `make -j8 routes` routed every cell again because the generator had changed (a strap that runs edge to edge is judged in the row, and contacts beside a stick's own via are dropped). It took 8.1 minutes of wall time, almost all of it the CMLS on one core.
 
-For commit c4c7dcd and the two before it, the shifters were routed again at their new sizes, several site counts at once on separate cores. The CLS routed at 19 sites in under a minute. The CMLS took about 14 minutes at 23 sites, and the router gave up after its 60 rounds at 22 and at 24 sites.
+For commits 1416bf5, 08794ee and c4c7dcd, the shifters were routed again at the sizes of each search, several site counts at once on separate cores. The CLS routed at 19 sites in under a minute each time, and 18 sites were refused as too narrow for its columns. The CMLS of the first search routed at 24 sites, and the router gave up after its 60 rounds at 22 and 23. The CMLS of the second search routed at 23 sites in about 14 minutes, and the router gave up at 22 and 24.
