@@ -256,7 +256,7 @@ The chain, leakage and ring benches, the figures that ``hoplib/bench.py`` takes 
      - The ring was closed at 2 ns through a 100 Mohm hold, which did not hold the first node, and edges of the open chain's start were still running round it. It read 38.7 and 54.9 MHz at cold and VDDL 0.65 V, where the settled rings run at 20.7 and 22.8 MHz.
      - high
      - A switch holds the first node low until 30 ns and another closes the ring then. The frequency comes from the last two laps, which must agree within 1 %. A ring under about 13.6 MHz times too few laps in 250 ns and is left unmeasured, so its row fails though the bound is 10 MHz.
-     - ``tests/test_bench.py`` (laps that differ by 0.9 and 1.1 %, laps before the closing, one lap only), and the cls_ring and cmls_ring rows at cold (19.4 and 24.1 MHz).
+     - ``tests/test_bench.py`` (laps that differ by 0.9 and 1.1 %, laps before the closing, one lap only), and the cls_ring and cmls_ring rows at cold (20.3 and 24.1 MHz at VDDL 0.65 V).
    * - F2
      - The leakage of the held copies was read from the transient. On cold silicon their nodes are still settling after 30 ns, and the CLS's leakage came out at -31 pW, against 3.2 pW from an operating point.
      - high
