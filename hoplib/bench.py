@@ -68,6 +68,29 @@ def read_table(path, required=()):
     return {name: data[:, index] for index, name in enumerate(header)}
 
 
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?"
+
+
+def read_figures(path):
+    """Read the "name = value" figures that a post script printed; notes are skipped, any other line fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: no post script output")
+    figures = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip() or line.startswith("note:"):
+            continue
+        match = re.fullmatch(rf"(\w+) = ({NUMBER})", line.strip(), flags=re.IGNORECASE)
+        if not match:
+            raise BenchError(f"{path}:{number}: cannot read '{line.strip()}'")
+        if match.group(1) in figures:
+            raise BenchError(f"{path}:{number}: {match.group(1)} is printed twice")
+        figures[match.group(1)] = float(match.group(2))
+    if not figures:
+        raise BenchError(f"{path}: no figures")
+    return figures
+
+
 # Edges and levels
 
 def crossings(time, values, level, rising):

@@ -10,6 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from hoplib.bench import BenchError, read_figures as read_post_log  # noqa: E402
 from hoplib.kit import commit  # noqa: E402
 
 RUNS = ROOT / "build" / "signoff" / "hop" / "spec"
@@ -20,7 +21,6 @@ CORNERS = ("typ", "slow", "cold")
 KINDS = ("cls", "cmls")
 POINT = re.compile(r"^(?P<corner>[a-z]+)(?:_vdd_(?P<vdd>\d+(?:\.\d+)?))?_vddl_(?P<vddl>\d+(?:\.\d+)?)"
                    r"(?:_sample_(?P<sample>\d+))?$")
-FIGURE = re.compile(r"^(?P<name>[a-z_0-9]+) = (?P<value>\S+)$")
 
 
 class DatasheetError(RuntimeError):
@@ -30,23 +30,10 @@ class DatasheetError(RuntimeError):
 # Reading the runs
 
 def read_figures(path):
-    """Read the "name = value" lines of a post script's log; notes are skipped, anything else fails."""
-    if not path.is_file():
-        raise DatasheetError(f"{path}: no figures")
-    figures = {}
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        if not line.strip() or line.startswith("note:"):
-            continue
-        match = FIGURE.match(line.strip())
-        if not match:
-            raise DatasheetError(f"{path}:{number}: cannot read {line!r}")
-        try:
-            figures[match["name"]] = float(match["value"])
-        except ValueError:
-            raise DatasheetError(f"{path}:{number}: {match['value']!r} is not a number") from None
-    if not figures:
-        raise DatasheetError(f"{path}: no figures")
-    return figures
+    try:
+        return read_post_log(path)
+    except BenchError as error:
+        raise DatasheetError(str(error)) from None
 
 
 def read_runs(folder, bench):

@@ -20,6 +20,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from tech import template  # noqa: E402
+from hoplib.bench import BenchError, crossings, read_table  # noqa: E402
 from hoplib.kit import MODELS, commit, spiceinit  # noqa: E402
 
 RUNS = ROOT / "build" / "runs" / "sizing"
@@ -222,47 +223,14 @@ def read_specification(path=LIMITS):
 # Waveform reading and measurement
 
 def read_waveforms(path, vectors=VECTORS):
-    """Read an ngspice wrdata file (one scale column, vector names in the header)."""
-    path = Path(path)
-    if not path.is_file():
-        raise SimulationError(f"{path}: no simulation output")
-    lines = path.read_text().splitlines()
-    if not lines:
-        raise SimulationError(f"{path}: empty simulation output")
-
-    header = lines[0].split()
-    if [name.lower() for name in header] != list(vectors):
-        raise SimulationError(f"{path}: header {header} does not match {list(vectors)}")
-
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(vectors):
-            raise SimulationError(f"{path}:{number}: expected {len(vectors)} columns, got {len(fields)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError as error:
-            raise SimulationError(f"{path}:{number}: {error}") from None
-    data = np.array(rows)
-    if len(data) < 10:
-        raise SimulationError(f"{path}: only {len(data)} time points")
-    if not np.all(np.isfinite(data)):
-        raise SimulationError(f"{path}: non-finite values")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise SimulationError(f"{path}: time is not increasing")
-    return {name: data[:, index] for index, name in enumerate(vectors)}
-
-
-def crossings(time, values, level, rising):
-    """Return the times at which values cross level in one direction, linearly interpolated."""
-    above = values >= level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = values[index], values[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    """Read an ngspice wrdata file whose columns are exactly vectors, the scale first."""
+    try:
+        waves = read_table(path, vectors[1:])
+    except BenchError as error:
+        raise SimulationError(str(error)) from None
+    if list(waves) != list(vectors):
+        raise SimulationError(f"{path}: header {list(waves)} does not match {list(vectors)}")
+    return waves
 
 
 def measure(waves, vdd, vddl, settle=SETTLE):

@@ -12,6 +12,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from hoplib import bench  # noqa: E402
 from hoplib.kit import MODELS, spiceinit  # noqa: E402
 
 CONFIG = "signoff/hop.toml"
@@ -54,23 +55,10 @@ def value(text, where):
 
 
 def read_figures(path):
-    """Read the "name = value" figures of a post.log; notes are skipped, any other line fails."""
-    path = Path(path)
-    if not path.is_file():
-        raise CrossError(f"{path}: no post script output")
-    figures = {}
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        if not line.strip() or line.startswith("note:"):
-            continue
-        match = re.fullmatch(rf"(\w+) = ({NUMBER})", line.strip(), flags=re.IGNORECASE)
-        if not match:
-            raise CrossError(f"{path}:{number}: cannot read '{line.strip()}'")
-        if match.group(1) in figures:
-            raise CrossError(f"{path}:{number}: {match.group(1)} is printed twice")
-        figures[match.group(1)] = float(match.group(2))
-    if not figures:
-        raise CrossError(f"{path}: no figures")
-    return figures
+    try:
+        return bench.read_figures(path)
+    except bench.BenchError as error:
+        raise CrossError(str(error)) from None
 
 
 def figure(figures, name):
@@ -401,7 +389,7 @@ def runs():
         out = RUNS / f"vddl_{vddl}"
         signoff("sim", CONFIG, *benches, "--corner", CORNER, "--samples", "0", "--at", f"vdd={VDD}",
                 "--at", f"vddl={vddl}", "-j", "2", "--out", str(out))
-        folders[vddl] = {bench: out / "spec" / bench / f"{CORNER}_vdd_{VDD}_vddl_{vddl}" for bench in benches}
+        folders[vddl] = {name: out / "spec" / name / f"{CORNER}_vdd_{VDD}_vddl_{vddl}" for name in benches}
         for folder in folders[vddl].values():
             check_run(folder)
     return folders

@@ -26,7 +26,8 @@ def test_figures_and_notes_are_read(tmp_path):
     assert figures == {"cls_delay_ps": 812.5, "delay_ratio": 0.9}
 
 
-@pytest.mark.parametrize("line", ["cls_delay_ps = 8l2.5", "cls_delay_ps: 812.5", "ngspice says hello"])
+@pytest.mark.parametrize("line", ["cls_delay_ps = 8l2.5", "cls_delay_ps: 812.5", "ngspice says hello", "cls_delay_ps = nan",
+                                  "delay_ratio = 0.95"])
 def test_garbled_figure_fails(tmp_path, line):
     run = write_run(tmp_path, "typ_vddl_0.65", ["delay_ratio = 0.9", line])
     with pytest.raises(datasheet.DatasheetError):
@@ -34,7 +35,7 @@ def test_garbled_figure_fails(tmp_path, line):
 
 
 def test_missing_or_empty_figures_fail(tmp_path):
-    with pytest.raises(datasheet.DatasheetError, match="no figures"):
+    with pytest.raises(datasheet.DatasheetError, match="no post script output"):
         datasheet.read_figures(tmp_path / "post.log")
     run = write_run(tmp_path, "typ_vddl_0.65", ["note: nothing"])
     with pytest.raises(datasheet.DatasheetError, match="no figures"):
