@@ -10,7 +10,7 @@ The stage times below were printed by `.ci/run` on a clean clone of commit bc48e
 | Sign-off (`signoff run signoff/hop.toml`) | 847 |
 | Whole `.ci/run`, with the apt check | 1203 |
 
-In that sign-off run the spec check took 728 s on 8 workers for 88 chain runs (60 of them mismatch samples), 15 ring runs and the 88 leakage operating points that the chain's post script runs. The faults check took 116 s, most of it the chain runs of `cmls_no_series_pmos`. One chain run takes about 45 s and one ring run about 2 minutes on one core, so the benches need up to about 78 core-minutes, over the plan's 60 core-minutes for the whole sign-off on 2 cores.
+In that sign-off run the spec check took 728 s on 8 workers for 88 chain runs (60 of them mismatch samples), 15 ring runs and the 88 leakage operating points that the chain's post script runs. The faults check took 116 s, most of it the chain runs of `cmls_no_series_pmos`. One chain run takes about 45 s and one ring run about 2 minutes on one core, and the spec check's 728 s on 8 workers bound the benches' use at 97 core-minutes, over the plan's 60 core-minutes for the whole sign-off on 2 cores.
 
 The shifter sizing searches of the Figure 10 study (`study/size_shifters.py`) took 65.3 minutes (both cells, 13200 simulations on 6 workers, bare schematic), 20.1 minutes (both cells, 30 random candidates and 40 generations each, with the drawn wiring, on 7 workers) and 10.7 minutes (the CLS alone, the same budget), as `results/sizing.md` records for the last.
 
