@@ -25,7 +25,7 @@ GENERATOR := $(filter-out hoplib/array.py,$(wildcard hoplib/*.py tech/*.py))
 VENV := .venv/installed.txt
 VENV_HDL := .venv-hdl/installed.txt
 
-.PHONY: all environments routes views test unit signoff clean
+.PHONY: all environments routes views test unit signoff search-fixture search-table clean
 .DELETE_ON_ERROR:
 
 all: $(SPICE) $(GDS) $(LEF) $(ARRAY)
@@ -76,6 +76,14 @@ views: all
 	mkdir -p views/spice views/lef
 	cp build/views/spice/*.spice views/spice/
 	cp build/views/lef/*.lef views/lef/
+
+# Extracted chain figures that tests/test_stage.py holds the search bench to
+search-fixture: all
+	$(PYTHON) study/search_vs_chain.py --fixture
+
+# Search bench beside the extracted chain at the gated points
+search-table: all
+	$(PYTHON) study/search_vs_chain.py --before results/sizing.csv
 
 unit: $(VENV) $(VENV_HDL)
 	$(PYTHON) -m pytest -v tests

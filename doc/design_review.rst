@@ -158,6 +158,46 @@ The changes made after the second review, with the three shifter rules and the o
      - The rule names the gate current, asks for the least series pmos area and no wider nmos than the CLS's, and leakage is reported per corner and per device.
      - The row ``cmls_leak`` at every corner in the chain bench (Figure 10 study), with the circuits changed in the shifter rework. Pending until then.
 
+Review of the sizing and leakage rules
+--------------------------------------
+
+After the shifter study, a post-layout chain kept outside the project showed that the study's resize had made the extracted CMLS slower, and that one leakage point came from a failed operating point. The plan's sizing and leakage rules were changed, and the change was reviewed by a reviewer who had no part in it and got the plan, the locked specification and the repair's description.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R24
+     - A test that held only the search bench's mean delay to the extracted chain passes a swapped edge (rise 700 and fall 764 ps read as 764 and 700 ps) and a wrong skew, although the search tunes skew with the same bench.
+     - high
+     - The rising and the falling delay are each held within 10 % of the extracted chain's.
+     - ``tests/test_stage.py`` (``test_search_bench_delays_within_ten_percent``, ``test_edge_comparison`` with a swap, a factor of 2 and each edge just past 10 %, and ``test_planted_error_in_the_search_figures_fails``, which swaps or doubles the real search figures).
+   * - R25
+     - Wiring and diffusion read per device from the last extraction are exact at the drawn sizes only, and a wider candidate kept the narrow device's diffusion, so the bench rewarded widening.
+     - high
+     - The search bench is one stage of the chain (``hoplib/stage.py``). The wiring of the last extraction is added as its own capacitors, and each device's diffusion is taken from it per um of width (``hoplib/extracted.py``). The devices run with ``pre_layout=0``, as the extracted ones do, because the kit's models otherwise add their own overlap and fringe capacitance on top of the extracted wiring, which alone made the old bench's CMLS about 20 % slow. The unit test also runs the sizing of 89f4d77 with its own extraction and requires the same order as the extracted chain.
+     - ``tests/test_stage.py`` (``test_search_bench_ranks_the_sizings_as_the_chain``), ``tests/test_extracted.py``, and ``results/search_vs_chain.md`` at the ten gated points.
+   * - R26
+     - The extracted figures that the test compares with could go stale, because a resize that moves the chain by less than the test's slack leaves the old figures passing.
+     - high
+     - The fixture ``tests/fixtures/search_bench.json`` is stamped with digests of the extracted netlists, the schematics and the bench files, a changed one fails the test as stale, and ``make search-fixture`` writes it again.
+     - ``tests/test_stage.py`` (``test_changed_bench_or_cell_is_stale`` and the stale check in front of every comparison).
+   * - R27
+     - A pin-access test over every LEF would fail pins that route clean, such as the tie cells' single Metal1 strips.
+     - medium
+     - Only ``hop_clkbuf_8``'s A, the one pin that cost the router extra iterations, is redrawn and tested, and the routed block reports its iterations and any violation beside a pin.
+     - The issue "Repairs: sign-off run time on two cores, and the clock buffer's input pin". Pending until then.
+   * - R28
+     - "No worse on the rows it was meant to improve" kept a resize aimed at cold delay that stopped cold mismatch samples. At cold 0.50 to 0.60 V a held copy may rest in the wrong state, and its leakage is then no figure of the cell.
+     - high
+     - A resize is kept only if it is better on the rows it aims at and no worse on every other gated row at every corner, mismatch samples included, compared on the extracted chain before and after. A leakage figure is refused where a held copy's X is not within 10 % of the rail that its A asks for.
+     - The resize records of the shifter rework, and the leakage post script's tests in ``tests/test_bench.py``.
+
 Release 1 cells and the abutment array
 --------------------------------------
 

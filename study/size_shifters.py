@@ -6,34 +6,26 @@ import math
 import multiprocessing
 import os
 import random
-import re
-import subprocess
 import sys
 import time
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from tech import template  # noqa: E402
-from hoplib.bench import BenchError, crossings, read_table  # noqa: E402
-from hoplib.kit import MODELS, commit, spiceinit  # noqa: E402
+from hoplib import spice, stage  # noqa: E402
+from hoplib.bench import BenchError  # noqa: E402
+from hoplib.extracted import ExtractedError, annotate, annotation  # noqa: E402
+from hoplib.kit import commit  # noqa: E402
 
 RUNS = ROOT / "build" / "runs" / "sizing"
-CLOCK_INVERTER = ROOT / "views" / "spice" / "hop_clkinvl_2.spice"
+EXTRACTED = ROOT / "build" / "extracted"
 LIMITS = ROOT / "signoff" / "hop.limits.toml"
-
-PERIOD = 10e-9
-CYCLES = 4
-STOP = CYCLES * PERIOD + 1e-9
-SETTLE = PERIOD
-INPUT_EDGE = 50e-12
-SAMPLE_GUARD = 100e-12
-VECTORS = ("time", "v(a)", "v(x)", "i(vvdd)", "i(vvddl)")
+EXTRACT = "signoff extract signoff/hop.toml hop_lscls_1 hop_lscmls_1 hop_clkinvl_2"
 
 # Rows of the locked specification that the search is held to or reports against
 SWING_ROWS = ("cls_swing", "cmls_swing", "cls_swing_high_vdd", "cmls_swing_high_vdd",
@@ -220,176 +212,35 @@ def read_specification(path=LIMITS):
     return Specification(tuple(gated), tuple(printed), swing, delay, skew, frozenset(ratio))
 
 
-# Waveform reading and measurement
-
-def read_waveforms(path, vectors=VECTORS):
-    """Read an ngspice wrdata file whose columns are exactly vectors, the scale first."""
-    try:
-        waves = read_table(path, vectors[1:])
-    except BenchError as error:
-        raise SimulationError(str(error)) from None
-    if list(waves) != list(vectors):
-        raise SimulationError(f"{path}: header {list(waves)} does not match {list(vectors)}")
-    return waves
-
-
-def measure(waves, vdd, vddl, settle=SETTLE):
-    """Measure swing, edge delays and energy per cycle of one bench run."""
-    time = waves["time"]
-    a, x = waves["v(a)"], waves["v(x)"]
-    if time[-1] < settle + PERIOD:
-        raise SimulationError(f"simulation ends at {time[-1]:.3g} s, before one measured cycle")
-
-    # Find input edges after the first cycle
-    edges = sorted(
-        [(t, True) for t in crossings(time, a, vddl / 2, True)]
-        + [(t, False) for t in crossings(time, a, vddl / 2, False)]
-    )
-    edges = [(t, rising) for t, rising in edges if t >= settle]
-    if not any(rising for _, rising in edges) or not any(not rising for _, rising in edges):
-        raise SimulationError("input A has no rising or no falling edge in the measured cycles")
-
-    # Delay from each input edge to the first output crossing before the next edge
-    delays = {True: [], False: []}
-    for index, (start, rising) in enumerate(edges):
-        end = edges[index + 1][0] if index + 1 < len(edges) else time[-1]
-        out = crossings(time, x, vdd / 2, rising)
-        out = out[(out > start) & (out <= end)]
-        delays[rising].append(out[0] - start if len(out) else math.inf)
-
-    # Sample the settled output just before each input edge and at the end
-    highs, lows = [], []
-    for start, rising in edges:
-        (lows if rising else highs).append(np.interp(start - SAMPLE_GUARD, time, x))
-    (highs if edges[-1][1] else lows).append(x[-1])
-    high_pct = 100.0 * min(highs) / vdd
-    low_pct = 100.0 * (1.0 - max(lows) / vdd)
-
-    # Integrate supply charge over whole cycles
-    cycles = int(round((time[-1] - settle) / PERIOD - 0.5))
-    window = (time >= settle) & (time <= settle + cycles * PERIOD)
-    charge_vdd = -np.trapezoid(waves["i(vvdd)"][window], time[window])
-    charge_vddl = -np.trapezoid(waves["i(vvddl)"][window], time[window])
-
-    rise = max(delays[True])
-    fall = max(delays[False])
-    result = {
-        "swing_pct": min(high_pct, low_pct),
-        "high_pct": high_pct,
-        "low_pct": low_pct,
-        "rise_ps": rise * 1e12,
-        "fall_ps": fall * 1e12,
-        "skew_ps": (rise - fall) * 1e12,
-        "energy_vdd_fj": charge_vdd * vdd / cycles * 1e15,
-        "energy_vddl_fj": charge_vddl * vddl / cycles * 1e15,
-    }
-    return {key: float(value) for key, value in result.items()}
-
+# Testbench
 
 def full_swing(result, limit):
     return bool(result["swing_pct"] >= limit and math.isfinite(result["rise_ps"]) and math.isfinite(result["fall_ps"]))
 
 
-# Testbench
-
-def inverter(name, nmos_w, pmos_w, fingers):
-    return "\n".join([
-        f".subckt {name} a y vdd vss",
-        f"Xmn y a vss vss sg13_lv_nmos w={nmos_w}u l=0.13u ng={fingers} m=1",
-        f"Xmp y a vdd vdd sg13_lv_pmos w={pmos_w}u l=0.13u ng={fingers} m=1",
-        ".ends",
-    ])
+def simulate(dut_text, dut_name, point, folder, load_text):
+    """Run one chain stage of an annotated shifter netlist in folder and return its figures."""
+    try:
+        return stage.run(folder, dut_text, dut_name, load_text, point.process, point.temp, point.vdd, point.vddl)
+    except BenchError as error:
+        raise SimulationError(str(error)) from None
 
 
-# Wiring of the drawn cells in fF, the sum of the capacitors on each net in their extraction by
-# signoff extract at commit 1416bf5; X's own 2 fF load stands in for X's wiring
-WIRING_FF = {
-    "hop_lscls_1": {"A": 1.9, "ac": 4.1, "at": 1.5, "q": 1.6, "qb": 2.5, "r": 1.3, "pu": 0.2, "pd": 0.1},
-    "hop_lscmls_1": {"A": 2.1, "ac": 4.5, "at": 1.4, "q": 2.5, "qb": 1.8, "r": 1.9, "pu": 0.2, "pd": 0.2,
-                     "s1": 0.2, "s2": 0.2},
-}
-# Drain and source diffusion of a drawn device, from its width: the extraction gives 0.19 to 0.67 um of length,
-# less where fingers share it
-DIFFUSION_UM = 0.2
-DEVICE = re.compile(r"^(X\S+ .* sg13_lv_[np]mos )w=([0-9.]+)u (.*)$")
+def drawn_layout(cell_name, extracted=EXTRACTED):
+    """Return the annotation of a shifter from its last extraction, and the extracted clock inverter.
 
-
-def with_layout(dut_text, dut_name):
-    """Return a schematic netlist with the wiring of its drawn cell added, and diffusion set from each width.
-
-    The schematic has no wiring, and a search without it chose devices that the extracted cells made slow.
-    Without ad and as the kit's model takes 0.34 um of diffusion, so the 0.2 um set here is less than that.
+    The extraction must belong to the committed schematic, whose widths it is checked against.
     """
-    wiring = WIRING_FF.get(dut_name, {})
-    lines = []
-    for line in dut_text.strip().splitlines():
-        match = DEVICE.match(line)
-        if match:
-            width = float(match[2])
-            area, perimeter = width * DIFFUSION_UM, 2 * (width + DIFFUSION_UM)
-            line = (f"{match[1]}w={match[2]}u {match[3]} ad={area:.4f}p as={area:.4f}p "
-                    f"pd={perimeter:.3f}u ps={perimeter:.3f}u")
-        if line.strip().lower() == ".ends":
-            lines += [f"Cwire_{net} {net} VSS {value}f" for net, value in wiring.items()]
-        lines.append(line)
-    return "\n".join(lines)
-
-
-def clock_inverter():
-    """Return the committed schematic netlist of hop_clkinvl_2, the chain's load and last driver."""
-    if not CLOCK_INVERTER.is_file():
-        raise SimulationError(f"{CLOCK_INVERTER}: the clock inverter's netlist is missing")
-    return CLOCK_INVERTER.read_text()
-
-
-def bench_deck(dut_text, dut_name, point, output):
-    """Return a deck: A driven through two VDDL inverters, X loaded by hop_clkinvl_2 and 2 fF."""
-    process, temperature = point.process, point.temp
-    high = PERIOD / 2 - INPUT_EDGE
-    return "\n".join([
-        f"* {dut_name} sizing bench at {point.name}",
-        f".lib {MODELS} mos_{process}",
-        f".temp {temperature}",
-        with_layout(dut_text, dut_name),
-        inverter("tb_inv_1", 0.50, 0.82, 1),
-        clock_inverter().strip(),
-        f"VVDD vdd 0 {point.vdd}",
-        f"VVDDL vddl 0 {point.vddl}",
-        f"VTB vddlt 0 {point.vddl}",
-        f"VIN in 0 PULSE(0 {point.vddl} 1n {INPUT_EDGE} {INPUT_EDGE} {high} {PERIOD})",
-        "Xdrive1 in an vddlt 0 tb_inv_1",
-        "Xdrive2 an a vdd vddlt 0 hop_clkinvl_2",
-        f"Xdut a x vdd vddl 0 {dut_name}",
-        "Xload x y vdd vddlt 0 hop_clkinvl_2",
-        "Cx x 0 2f",
-        ".control",
-        "set num_threads=1",
-        "set wr_vecnames",
-        "set wr_singlescale",
-        "option numdgt=9",
-        f"tran 10p {STOP} 0 20p",
-        f"wrdata {output} v(a) v(x) i(vvdd) i(vvddl)",
-        "quit",
-        ".endc",
-        ".end",
-        "",
-    ])
-
-
-def simulate(dut_text, dut_name, point, folder):
-    """Run one bench in folder and return its measurements."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spiceinit())
-    output = folder / "waves.txt"
-    if output.exists():
-        output.unlink()
-    (folder / "bench.cir").write_text(bench_deck(dut_text, dut_name, point, output.name))
-    done = subprocess.run(["ngspice", "-b", "bench.cir"], cwd=folder, capture_output=True, text=True)
-    (folder / "bench.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise SimulationError(f"{folder}: ngspice exited with {done.returncode}")
-    return measure(read_waveforms(output), point.vdd, point.vddl)
+    paths = [Path(extracted) / f"{name}.spice" for name in (cell_name, stage.LOAD)]
+    missing = [str(path) for path in paths if not path.is_file()]
+    if missing:
+        raise SpecificationError(f"{', '.join(missing)} missing: run `{EXTRACT}` first")
+    schematic = ROOT / "views" / "spice" / f"{cell_name}.spice"
+    try:
+        note = annotation(paths[0], spice.read(schematic, cell_name))
+    except ExtractedError as error:
+        raise SpecificationError(f"{error}; run `{EXTRACT}` again after a resize") from None
+    return note, paths[1].read_text()
 
 
 # Search space
@@ -603,16 +454,19 @@ def _worker_folder():
 
 
 def _run(task):
-    dut_text, dut_name, point = task
+    dut_text, dut_name, point, load_text = task
     try:
-        return simulate(dut_text, dut_name, point, _worker_folder())
+        return simulate(dut_text, dut_name, point, _worker_folder(), load_text)
     except SimulationError as error:
         return str(error)
 
 
 class Evaluator:
-    def __init__(self, pool):
+    """Runs sizings in the search bench, each annotated with its cell's drawn wiring and diffusion."""
+
+    def __init__(self, pool, layouts):
         self.pool = pool
+        self.layouts = layouts
         self.simulations = 0
         self.failures = []
 
@@ -621,7 +475,12 @@ class Evaluator:
         return self.run_texts(cell, [cell.netlist(sizes) for sizes in batch], points)
 
     def run_texts(self, cell, texts, points):
-        tasks = [(text, cell.name, point) for text in texts for point in points]
+        note, load_text = self.layouts[cell.name]
+        try:
+            texts = [annotate(text, note) for text in texts]
+        except ExtractedError as error:
+            raise SpecificationError(str(error)) from None
+        tasks = [(text, cell.name, point, load_text) for text in texts for point in points]
         outputs = self.pool.map(_run, tasks, chunksize=1)
         self.simulations += len(tasks)
         results = []
@@ -685,18 +544,21 @@ COMMAND = ".venv-hdl/bin/python study/size_shifters.py"
 BAND_NAMES = {"pl": "VDDL pmos", "n": "nmos", "ph": "VDD pmos"}
 FIELDS = ("swing_pct", "high_pct", "low_pct", "rise_ps", "fall_ps", "skew_ps", "energy_vdd_fj", "energy_vddl_fj")
 BENCH_TEXT = (
-    "In the testbench, A is driven by two VDDL inverters from an ideal 100 MHz pulse (50 ps edges), "
-    "and X is loaded by the committed schematic of `hop_clkinvl_2` (nmos 2 x 0.50/0.13, pmos 2 x 0.73/0.13, on VDDL) and 2 fF. "
-    "The second driver is the same cell. "
-    "The shifter's netlist gets the wiring of its drawn cell on each net, as capacitors to VSS "
-    "(from the extraction at commit 1416bf5, 0.2 to 4.5 fF), and drain and source diffusion of 0.2 um times each device's width. "
-    "Without them a first search chose devices that the extracted cells made up to 40 % slower. "
-    f"Each run lasts {CYCLES} cycles, and the first cycle is not measured. "
-    "The swing is the worse of the high and the low level of X, taken just before each input edge, in % of VDD. "
-    "Delays run from A at VDDL/2 to X at VDD/2, and each is the worst over the measured edges. "
-    "The skew is the rising minus the falling delay. Energy per cycle is drawn from the cell's own VDD and VDDL pins. "
-    "The transient runs with a 20 ps maximum step, and `tests/test_sizing.py` holds the bench's delays and energy "
-    "to a hand calculation on a switch-and-capacitor cell within 3 %."
+    "The bench is one stage of the chain bench: the ideal 100 MHz clock drives `hop_clkinvl_2`, a first shifter, "
+    "a second `hop_clkinvl_2`, the measured shifter, a third `hop_clkinvl_2` and a last shifter, all copies of the "
+    "candidate, so that the measured shifter has the chain's driver, load and input slope. "
+    "`hop_clkinvl_2` is its extracted netlist. The candidate is its schematic netlist with the wiring of the last "
+    "extraction of its drawn cell, every capacitor between the same nets, and each device's drain and source "
+    "diffusion from that extraction per um of width, so that the diffusion follows a candidate's widths. "
+    "Its devices are simulated with `pre_layout=0`, as the extracted ones are, because the kit's models otherwise add "
+    "their own overlap and fringe capacitance on top of the extracted wiring. "
+    f"Each run lasts {stage.STOP * 1e9:.0f} ns with a {stage.STEP * 1e12:.0f} ps maximum step, as the chain does, "
+    f"and is measured after {stage.SETTLE * 1e9:.0f} ns. "
+    "The figures are the chain bench's: delays from A at VDDL/2 to X at VDD/2, each the worst over the measured edges, "
+    "the skew as rising minus falling delay, the swing as the high margin plus the low margin of X less 100 % of VDD, "
+    "and energy per cycle from the measured shifter's own VDD and VDDL. "
+    "`tests/test_stage.py` holds the bench to a hand calculation on a switch-and-capacitor cell and to the extracted "
+    "chain at typ, VDDL 0.65 V."
 )
 
 
@@ -910,6 +772,7 @@ def main():
                         help="search only this cell and keep the other's drawn sizes (may be given twice)")
     parser.add_argument("--committed", action="store_true", help="simulate the committed netlists at every point, without a search")
     parser.add_argument("--limits", type=Path, default=LIMITS, help="the locked specification")
+    parser.add_argument("--extracted", type=Path, default=EXTRACTED, help="folder of the last extraction of both shifters and hop_clkinvl_2")
     parser.add_argument("--out", type=Path, default=ROOT / "results", help="folder for the tables")
     args = parser.parse_args()
 
@@ -918,10 +781,14 @@ def main():
     except SpecificationError as error:
         sys.exit(f"error: {error}")
     print(f"{len(spec.gated)} gated and {len(spec.printed)} printed points from {args.limits}", flush=True)
+    try:
+        layouts = {cell.name: drawn_layout(cell.name, args.extracted) for cell in CELLS}
+    except SpecificationError as error:
+        sys.exit(f"error: {error}")
     RUNS.mkdir(parents=True, exist_ok=True)
     start = time.time()
     with multiprocessing.Pool(args.workers) as pool:
-        evaluator = Evaluator(pool)
+        evaluator = Evaluator(pool, layouts)
         finals, summaries = {}, {}
         if args.committed:
             for cell in CELLS:

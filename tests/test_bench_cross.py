@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from hoplib import bench  # noqa: E402
+from hoplib.extracted import read_cell  # noqa: E402
 from hoplib.kit import MODELS, spiceinit  # noqa: E402
 
 CONFIG = "signoff/hop.toml"
@@ -38,7 +39,6 @@ MATRIX = [f"c{row}{column}" for row in TERMINALS for column in TERMINALS]
 EXTRINSIC = ["cgsol", "cgdol", "cjs", "cjd"]
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?"
-SUFFIX = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 
 
 class CrossError(RuntimeError):
@@ -46,13 +46,6 @@ class CrossError(RuntimeError):
 
 
 # Reading
-
-def value(text, where):
-    match = re.fullmatch(rf"({NUMBER})(meg|[fpnumk])?", text.strip().lower())
-    if not match:
-        raise CrossError(f"{where}: '{text}' is not a number")
-    return float(match.group(1)) * SUFFIX[match.group(2) or ""]
-
 
 def read_figures(path):
     try:
@@ -65,37 +58,6 @@ def figure(figures, name):
     if name not in figures:
         raise CrossError(f"the bench printed no {name}")
     return figures[name]
-
-
-def read_cell(path, cell):
-    """Return the ports, devices, capacitors and resistors of one subcircuit of an extracted netlist."""
-    path = Path(path)
-    if not path.is_file():
-        raise CrossError(f"{path}: no extracted netlist")
-    found = [index for index, line in enumerate(path.read_text().splitlines())
-             if line.lower().split()[:2] == [".subckt", cell.lower()]]
-    if len(found) != 1:
-        raise CrossError(f"{path}: defines subcircuit {cell} {len(found)} times")
-
-    lines = path.read_text().splitlines()
-    ports = lines[found[0]].lower().split()[2:]
-    devices, capacitors, resistors = [], [], []
-    for number, line in enumerate(lines[found[0] + 1:], start=found[0] + 2):
-        words = line.lower().split()
-        where = f"{path}:{number}"
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0] == ".ends":
-            return {"name": cell.lower(), "ports": ports, "devices": devices, "capacitors": capacitors,
-                    "resistors": resistors}
-        if words[0].startswith("x") and len(words) >= 6 and words[5] in ("sg13_lv_nmos", "sg13_lv_pmos"):
-            devices.append({"name": words[0], "nets": words[1:5], "model": words[5], "parameters": words[6:]})
-        elif words[0][0] in "cr" and len(words) == 4:
-            element = (words[0], words[1], words[2], value(words[3], where))
-            (capacitors if words[0][0] == "c" else resistors).append(element)
-        else:
-            raise CrossError(f"{where}: cannot read '{line.strip()}'")
-    raise CrossError(f"{path}: subcircuit {cell} has no .ends")
 
 
 def run_header(run_deck):
@@ -467,45 +429,6 @@ def test_bad_post_log_fails(tmp_path, text, message):
         (tmp_path / "post.log").write_text(text)
     with pytest.raises(CrossError, match=message):
         read_figures(tmp_path / "post.log")
-
-
-CELL = """* hop_test, extracted by Magic
-.subckt hop_test A X VDD VDDL VSS
-X0 X A VSS VSS sg13_lv_nmos ad=55.5f pd=0.74u as=55.5f ps=0.74u w=0.15u l=0.13u pre_layout=0
-X1 X A VDD VDD sg13_lv_pmos ad=0.1p pd=1.34u as=0.1p ps=1.34u w=0.3u l=0.13u pre_layout=0
-Cw0 A X 2.5e-17
-Cw1 X VSS 1.5f
-Rfloat0 well 0 1e15
-.ends hop_test
-"""
-
-
-def test_extracted_cell_is_read(tmp_path):
-    print("reading a small extracted cell")
-    (tmp_path / "hop_test.spice").write_text(CELL)
-    cell = read_cell(tmp_path / "hop_test.spice", "hop_test")
-    assert cell["ports"] == ["a", "x", "vdd", "vddl", "vss"]
-    assert [device["nets"] for device in cell["devices"]] == [["x", "a", "vss", "vss"], ["x", "a", "vdd", "vdd"]]
-    assert cell["capacitors"] == [("cw0", "a", "x", pytest.approx(2.5e-17)), ("cw1", "x", "vss", pytest.approx(1.5e-15))]
-    assert cell["resistors"] == [("rfloat0", "well", "0", pytest.approx(1e15))]
-
-
-@pytest.mark.parametrize("change, message", [
-    (lambda text: None, "no extracted netlist"),
-    (lambda text: text.replace("hop_test A", "hop_other A"), "defines subcircuit hop_test 0 times"),
-    (lambda text: text + text, "defines subcircuit hop_test 2 times"),
-    (lambda text: text.replace("1.5f", "1.5x"), "'1.5x' is not a number"),
-    (lambda text: text.replace("Cw0", "Lw0"), "cannot read 'Lw0"),
-    (lambda text: text.replace("sg13_lv_pmos", "sg13_hv_pmos"), "cannot read 'X1"),
-    (lambda text: text.replace(".ends hop_test\n", ""), "has no .ends"),
-], ids=["missing", "absent", "twice", "garbled value", "inductor", "other device", "no ends"])
-def test_bad_extracted_cell_fails(tmp_path, change, message):
-    print(f"reading an extracted cell that should fail with '{message}'")
-    text = change(CELL)
-    if text is not None:
-        (tmp_path / "hop_test.spice").write_text(text)
-    with pytest.raises(CrossError, match=message):
-        read_cell(tmp_path / "hop_test.spice", "hop_test")
 
 
 HEADER = """* run at tt, 1.2 V, 25 C

@@ -66,6 +66,8 @@ You build the library with `make` and test it with `make test`, both from the re
 | `make signoff` | builds the library and runs `signoff run signoff/hop.toml` |
 | `make views` | builds the library and copies the built SPICE and LEF views over the committed ones in `views/` |
 | `make routes` | builds the library and copies the routes just used over the committed ones in `cells/NAME/routes.txt` |
+| `make search-table` | sets the sizing study's bench beside the extracted chain at the gated points (`results/search_vs_chain.md`) |
+| `make search-fixture` | writes the extracted chain figures that `tests/test_stage.py` holds the sizing study's bench to |
 | `make clean` | removes `build/` |
 
 The views in `views/` are committed, and signoff's rebuilt check compares them with the ones just built. Run `make views` after a change to a schematic, a stick diagram or the generator, and commit the result.
@@ -95,7 +97,7 @@ To add a cell to the build, you add its name to `CELLS` in the Makefile (a tap o
 
 ### Schematic
 
-`schematic.py` builds an Hdl21 module from the kit's devices through ihp-hdl21 and writes it with `hoplib/netlist.py`. Most cells give a table of devices, each as type, drain, gate, source and body, and a table of sizes, and `hoplib/schematic.py` builds the module from them, adding the supply ports VDD, VDDL and VSS after the signal ports. The netlist holds one subcircuit, a title line that names its generator, and a `*.PININFO` line that gives each port's direction (for example `A:I X:O VDD:B VDDL:B VSS:B`). The LEF writer takes the pin directions from that line. Device sizes are written in the schematic only, as total width, length and number of fingers, so a sizing change touches one file. The shifters take theirs from the sizing study `study/size_shifters.py`, whose result is `results/sizing.md`. The study reads its corners, points and bounds from the locked specification, gates the ends of each swing row's VDDL range and prints the points between them. Run with `--committed`, it simulates the committed shifter netlists at the same points without a search and writes `results/committed_points.md`.
+`schematic.py` builds an Hdl21 module from the kit's devices through ihp-hdl21 and writes it with `hoplib/netlist.py`. Most cells give a table of devices, each as type, drain, gate, source and body, and a table of sizes, and `hoplib/schematic.py` builds the module from them, adding the supply ports VDD, VDDL and VSS after the signal ports. The netlist holds one subcircuit, a title line that names its generator, and a `*.PININFO` line that gives each port's direction (for example `A:I X:O VDD:B VDDL:B VSS:B`). The LEF writer takes the pin directions from that line. Device sizes are written in the schematic only, as total width, length and number of fingers, so a sizing change touches one file. The shifters take theirs from the sizing study `study/size_shifters.py`, whose result is `results/sizing.md`. The study reads its corners, points and bounds from the locked specification, gates the ends of each swing row's VDDL range and prints the points between them. Run with `--committed`, it simulates the committed shifter netlists at the same points without a search and writes `results/committed_points.md`. Its bench is described under "Sizing the shifters" below.
 
 The two shifters are built from the kit's devices by their model names, `sg13_lv_nmos` and `sg13_lv_pmos`, so the order in which ihp-hdl21 lists its devices does not matter. `tests/test_netlists.py` checks the written netlists for that, and checks that the CLS and the CMLS hold the same input and output stage devices with the same connections.
 
@@ -236,6 +238,22 @@ After a full `signoff run`, two scripts turn its figures into the datasheet. `st
 signoff run signoff/hop.toml
 .venv/bin/python study/datasheet.py
 ```
+
+### Sizing the shifters
+
+The sizing study `study/size_shifters.py` searches the device sizes of both shifters on a bench that is one stage of the chain (`hoplib/stage.py`). The clock drives hop_clkinvl_2, a first shifter, a second hop_clkinvl_2, the measured shifter, a third hop_clkinvl_2 and a last shifter, so the measured shifter has the chain's driver, load and input slope, and its figures are taken as the chain bench takes them. The candidate is its schematic netlist, annotated from the last extraction of the drawn cell by `hoplib/extracted.py`: every wiring capacitor between the same nets, and each device's drain and source diffusion per um of its width, so that the diffusion follows a candidate's widths. The annotated devices run with `pre_layout=0`, as the extracted ones do. With the kit's default of 1, the models add their own overlap and fringe capacitance on top of the extracted wiring, which made the earlier bench's CMLS about 20 % slower than the extracted chain.
+
+The study reads the extraction from `build/extracted`, so you extract the cells first. It refuses an extraction whose device widths do not match the committed schematic, which is the case after a resize until the cell is drawn and extracted again.
+
+```sh
+make
+signoff extract signoff/hop.toml hop_lscls_1 hop_lscmls_1 hop_clkinvl_2
+.venv-hdl/bin/python study/size_shifters.py --committed
+```
+
+`make search-table` sets the search bench beside the extracted chain at the ten gated points and writes `results/search_vs_chain.md`. `tests/test_stage.py` holds the rising and the falling delay of the search bench each within 10 % of the extracted chain at typ and VDDL 0.65 V, on the committed sizes and on those of commit 89f4d77 with its own extraction, and requires both to rank the two sizings alike. Their extracted figures are the fixture `tests/fixtures/search_bench.json`, stamped with digests of the extracted netlists, the schematics and the bench files. A changed one fails the test as stale, and `make search-fixture` writes the fixture again, building 89f4d77 in a git worktree under `build/runs`.
+
+A resize is judged on the extracted chain, before and after. It is kept only if it is better on the rows it aims at and no worse on every other gated row at every corner, mismatch samples included, and the comparison is recorded with it.
 
 ## Abutment array
 
