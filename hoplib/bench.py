@@ -308,23 +308,20 @@ def shifter_figures(table, kind):
 
 # Leakage
 
-LEAK_DECK = Path(__file__).resolve().parents[1] / "benches" / "chain_leak.sp"
 LEAK_STATES = ("low", "high")
+LEAK_DECKS = {(kind, state): Path(__file__).resolve().parents[1] / "benches" / f"chain_leak_{kind}_{state}.sp"
+              for kind in KINDS for state in LEAK_STATES}
+LEAK_NAMES = ("v(x)", "v(vdd)", "i(vvdd)", "v(vddl)", "i(vvddl)")
 HEADER = re.compile(r"^\.(lib|include|inc|option|options|temp|param)\b", re.IGNORECASE)
 PRINTED = re.compile(r"^([vi]\(\w+\))\s*=\s*(\S+)$")
+STEPPING = re.compile(r"(\w+(?: gmin)? stepping) (failed|completed)", re.IGNORECASE)
+
+# A held copy's X must be within this fraction of VDD of the rail that its A asks for
+HELD_MARGIN = 0.1
 
 
-def leak_names():
-    names = []
-    for kind in KINDS:
-        for state in LEAK_STATES:
-            for supply in ("vdd", "vddl"):
-                names += [f"v({kind}_{state}_{supply})", f"i(v{kind}_{state}_{supply})"]
-    return names
-
-
-def leak_deck(run_deck, template=LEAK_DECK):
-    """Return the leakage deck with the models, corner, seed and parameters of the chain run's own deck."""
+def leak_deck(run_deck, template):
+    """Return a leakage deck with the models, corner, seed and parameters of the chain run's own deck."""
     if not run_deck.is_file():
         raise BenchError(f"{run_deck}: the chain run's deck is missing")
     header, control = [], False
@@ -342,7 +339,24 @@ def leak_deck(run_deck, template=LEAK_DECK):
     return "\n".join([title, *header, *body, ""])
 
 
-def read_operating_point(text, names):
+def check_convergence(log):
+    """Fail a log whose operating point came from the transient fallback or from a failed stepping.
+
+    ngspice tries gmin stepping and then source stepping, and ends with a transient whose last point it
+    takes as the operating point. A held node that has not settled by then leaves it wrong.
+    """
+    failed = None
+    for line in log.splitlines():
+        if "transient op started" in line.lower():
+            raise BenchError("ngspice fell back to its transient operating point")
+        match = STEPPING.search(line)
+        if match:
+            failed = match[1] if match[2].lower() == "failed" else None
+    if failed:
+        raise BenchError(f"{failed[0].lower()}{failed[1:]} failed and no later stepping completed")
+
+
+def read_operating_point(text, names=LEAK_NAMES):
     """Return {name: value} of the printed operating point; every name must be printed once."""
     values = {}
     for line in text.splitlines():
@@ -361,36 +375,70 @@ def read_operating_point(text, names):
     return values
 
 
+def check_held(values, state):
+    """Fail a copy whose X is not within HELD_MARGIN of VDD of the rail that A asks for."""
+    vdd, x = values["v(vdd)"], values["v(x)"]
+    if vdd <= 0:
+        raise BenchError(f"VDD is at {vdd:.4g} V in the operating point")
+    level = x / vdd
+    if state == "low" and level > HELD_MARGIN:
+        raise BenchError(f"X is at {x:.4g} V with A low, above {HELD_MARGIN * 100:.0f} % of VDD ({vdd:.4g} V)")
+    if state == "high" and level < 1 - HELD_MARGIN:
+        raise BenchError(f"X is at {x:.4g} V with A high, below {(1 - HELD_MARGIN) * 100:.0f} % of VDD ({vdd:.4g} V)")
+
+
 def leak_power(values):
-    """Return {kind: {state: nW}} drawn from each copy's two supplies."""
-    power = {}
-    for kind in KINDS:
-        power[kind] = {}
-        for state in LEAK_STATES:
-            total = 0.0
-            for supply in ("vdd", "vddl"):
-                voltage = values[f"v({kind}_{state}_{supply})"]
-                if voltage <= 0:
-                    raise BenchError(f"supply {kind}_{state}_{supply} is at {voltage} V in the operating point")
-                total -= voltage * values[f"i(v{kind}_{state}_{supply})"]
-            power[kind][state] = total * 1e9
-    return power
+    """Return the power (nW) that a held copy draws from its VDD and VDDL; neither may give power back."""
+    total = 0.0
+    for supply in ("vdd", "vddl"):
+        voltage = values[f"v({supply})"]
+        if voltage <= 0:
+            raise BenchError(f"{supply.upper()} is at {voltage} V in the operating point")
+        power = -voltage * values[f"i(v{supply})"] * 1e9
+        if power < 0:
+            raise BenchError(f"the copy draws {power:.4g} nW from {supply.upper()}, so current flows back into it")
+        total += power
+    return total
 
 
-def leakage(folder, template=LEAK_DECK):
-    """Run the leakage deck in a chain run's folder and return {kind: {state: nW}}.
+def held_leakage(log, state):
+    """Return the power (nW) of one held copy from the log of its operating point."""
+    path = Path(log)
+    if not path.is_file():
+        raise BenchError(f"{path}: no log")
+    text = path.read_text()
+    if not text.strip():
+        raise BenchError(f"{path}: empty log")
+    check_convergence(text)
+    errors = [line.strip() for line in text.splitlines() if "error" in line.lower()]
+    if errors:
+        raise BenchError(f"ngspice reported '{errors[0]}'")
+    values = read_operating_point(text)
+    check_held(values, state)
+    return leak_power(values)
 
-    A transient cannot give it: on cold silicon the held nodes are still settling after tens of nanoseconds,
-    and the supply current read from it came out below zero.
+
+def leakage(folder, notes, decks=None):
+    """Run the leakage deck of each held copy in a chain run's folder and return {kind: {state: nW}}.
+
+    A copy whose operating point is refused reads as nan, with a note added to notes. A transient cannot
+    give the leakage: on cold silicon the held nodes are still settling after tens of nanoseconds.
     """
-    (folder / "leak.sp").write_text(leak_deck(folder / "run.sp", template))
-    done = subprocess.run(["ngspice", "-b", "leak.sp"], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / "leak.log").write_text(log)
-    errors = [line for line in log.splitlines() if "error" in line.lower()]
-    if done.returncode != 0 or errors:
-        raise BenchError(f"the leakage operating point failed: {errors[0] if errors else f'ngspice exited with {done.returncode}'}")
-    return leak_power(read_operating_point(done.stdout, leak_names()))
+    decks = decks or LEAK_DECKS
+    power = {kind: {} for kind in KINDS}
+    for (kind, state), template in decks.items():
+        name = f"leak_{kind}_{state}"
+        (folder / f"{name}.sp").write_text(leak_deck(folder / "run.sp", template))
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+        (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+        try:
+            if done.returncode != 0:
+                raise BenchError(f"ngspice exited with {done.returncode}")
+            power[kind][state] = held_leakage(folder / f"{name}.log", state)
+        except BenchError as error:
+            notes.append(f"note: {kind} leakage with A {state} not measured: {error}; see {name}.log")
+            power[kind][state] = math.nan
+    return power
 
 
 def ratio(numerator, denominator):
@@ -455,28 +503,39 @@ def ring_figures(table):
 
 # Printing
 
-def lines(figures, reason="an output did not switch in time"):
-    """Return "name = value" lines; a figure that could not be measured is left out with a note."""
+def lines(figures, reason="an output did not switch in time", reasons=None):
+    """Return "name = value" lines; a figure that could not be measured is left out with a note.
+
+    reasons maps a figure's name to its own reason, in place of the common one.
+    """
     text = []
     for name, value in figures.items():
         if math.isfinite(value):
             text.append(f"{name} = {value:.6g}")
         else:
-            text.append(f"note: {name} not measured ({reason})")
+            text.append(f"note: {name} not measured ({(reasons or {}).get(name, reason)})")
     return text
 
 
 def chain_run(folder):
-    """Return the printed lines of a chain run: the transient's figures, then leakage from its own deck."""
+    """Return the printed lines of a chain run: the transient's figures, then the leakage of each held copy."""
     table = read_table(folder / "chain.txt", chain_columns())
     notes = []
     try:
-        leak = leakage(folder)
+        leak = leakage(folder, notes)
     except BenchError as error:
         leak = None
         notes.append(f"note: leakage not measured: {error}")
     figures = chain_figures(table, leak, notes)
-    return lines(figures) + notes
+
+    # Name the leakage notes below as the reason for the figures that a missing copy voids
+    reasons = {}
+    for kind in KINDS:
+        for state in LEAK_STATES:
+            if math.isnan(figures[f"{kind}_leak_{state}_nw"]):
+                for name in (f"{kind}_leak_{state}_nw", f"{kind}_leak_nw", f"leak_ratio_{state}", "leak_ratio"):
+                    reasons[name] = "the leakage of a held copy was not measured, see below"
+    return lines(figures, reasons=reasons) + notes
 
 
 def ring_run(folder):

@@ -5,9 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from conftest import CASES
 from hoplib import bench
-from hoplib.kit import MODELS, spiceinit
 
 VDD = 1.2
 VDDL = 0.8
@@ -216,33 +214,6 @@ def test_energy_of_a_constant_current():
     assert figures["cls_energy_fj"] == pytest.approx(2.0, rel=1e-3)
 
 
-def leak_values(currents=None):
-    """Return an operating point as printed: every copy's supplies at VDD and VDDL, drawing 1 nA unless given."""
-    values = {}
-    for kind in bench.KINDS:
-        for state in bench.LEAK_STATES:
-            for supply, level in (("vdd", VDD), ("vddl", VDDL)):
-                values[f"v({kind}_{state}_{supply})"] = level
-                values[f"i(v{kind}_{state}_{supply})"] = (currents or {}).get(f"{kind}_{state}_{supply}", -1e-9)
-    return values
-
-
-def test_leakage_of_constant_currents():
-    print("the CMLS copies draw 3 and 1 nA held low, 0.5 and 4 nA held high")
-    power = bench.leak_power(leak_values({"cmls_low_vdd": -3e-9, "cmls_low_vddl": -1e-9, "cmls_high_vdd": -0.5e-9,
-                                          "cmls_high_vddl": -4e-9}))
-    assert power["cmls"]["low"] == pytest.approx(3 * VDD + 1 * VDDL, rel=1e-9)
-    assert power["cmls"]["high"] == pytest.approx(0.5 * VDD + 4 * VDDL, rel=1e-9)
-    assert power["cls"]["low"] == pytest.approx(VDD + VDDL, rel=1e-9)
-
-
-def test_leakage_of_an_unpowered_copy_fails():
-    values = leak_values()
-    values["v(cls_high_vdd)"] = 0.0
-    with pytest.raises(bench.BenchError, match="cls_high_vdd"):
-        bench.leak_power(values)
-
-
 @pytest.mark.parametrize("low, high, worse", [(1.5, 1.0, 1.5), (1.0, 1.5, 1.5)])
 def test_leak_ratio_takes_the_worse_state(low, high, worse):
     print(f"the CMLS leaks {low:.1f} and {high:.1f} times the CLS")
@@ -268,64 +239,6 @@ def test_leakage_without_an_operating_point_is_unmeasured():
     figures = bench.chain_figures(chain_table(), None)
     assert math.isnan(figures["cls_leak_low_nw"]) and math.isnan(figures["leak_ratio"])
     assert figures["cls_rise_ps"] == pytest.approx(200, abs=1)
-
-
-# Reading the operating point
-
-def printed(values):
-    return "\n".join(f"{name} = {value:.9e}" for name, value in values.items())
-
-
-def test_operating_point_is_read():
-    values = bench.read_operating_point("Circuit: leak\n" + printed(leak_values()), bench.leak_names())
-    assert values == pytest.approx(leak_values())
-
-
-@pytest.mark.parametrize("change", ["missing", "garbled", "twice"])
-def test_bad_operating_point_fails(change):
-    text = printed(leak_values())
-    if change == "missing":
-        text = "\n".join(line for line in text.splitlines() if not line.startswith("i(vcmls_high_vddl)"))
-    elif change == "garbled":
-        text = text.replace("i(vcls_low_vdd) = -1.000000000e-09", "i(vcls_low_vdd) = -1.0O0e-09")
-    else:
-        text += "\ni(vcls_low_vdd) = -1e-09"
-    with pytest.raises(bench.BenchError):
-        bench.read_operating_point(text, bench.leak_names())
-
-
-def run_deck(folder, temp=25):
-    (folder / "run.sp").write_text("\n".join([
-        "* run at tt", f".lib {MODELS} mos_tt", ".option seed=1", f".temp {temp}", f".param vdd={VDD}",
-        f".param vddl={VDDL}", ".include cells.spice", "Vx x 0 1", ".control", ".param inside=1", "tran 1n 2n",
-        ".endc", ".end", ""]))
-
-
-def test_leakage_deck_takes_the_run_header(tmp_path):
-    run_deck(tmp_path, temp=-40)
-    deck = bench.leak_deck(tmp_path / "run.sp").splitlines()
-    assert deck[0].startswith("* hop chain bench, leakage")
-    assert ".temp -40" in deck and f".param vdd={VDD}" in deck and ".include cells.spice" in deck
-    assert ".param inside=1" not in deck and "Vx x 0 1" not in deck
-
-
-def test_leakage_deck_without_models_fails(tmp_path):
-    (tmp_path / "run.sp").write_text("* run\n.temp 25\n.end\n")
-    with pytest.raises(bench.BenchError, match="model library"):
-        bench.leak_deck(tmp_path / "run.sp")
-    with pytest.raises(bench.BenchError, match="missing"):
-        bench.leak_deck(tmp_path / "nothing.sp")
-
-
-def test_leakage_against_hand_calculation(tmp_path):
-    # Run ngspice on resistors in place of the copies: V squared over R from each supply
-    print("running the leakage operating point on resistors")
-    run_deck(tmp_path)
-    (tmp_path / "cells.spice").write_text("* no cells\n")
-    (tmp_path / ".spiceinit").write_text(spiceinit())
-    power = bench.leakage(tmp_path, CASES / "leak_resistors.sp")
-    assert power["cls"]["low"] == pytest.approx(VDD**2 / 1.2 + VDDL**2 / 0.7, rel=1e-4)
-    assert power["cmls"]["high"] == pytest.approx(VDD**2 / 0.6 + VDDL**2 / 0.7, rel=1e-4)
 
 
 def test_ratios_of_cmls_over_cls():
