@@ -1,5 +1,5 @@
 * hop chain bench: CLS and CMLS chains of eight shifter and hop_clkinvl_2 stages at 100 MHz
-* Leakage comes from benches/chain_leak.sp, which the post script runs as an operating point.
+* Leakage comes from benches/chain_leak_*.sp, which the post script runs as operating points.
 
 * Supplies: each chain's shifters have their own, so that their current is theirs alone.
 * They ramp up in 1 ns from 0 V, because the operating point of a chain at full supply does not always

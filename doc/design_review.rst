@@ -260,8 +260,8 @@ The chain, leakage and ring benches, the figures that ``hoplib/bench.py`` takes 
    * - F2
      - The leakage of the held copies was read from the transient. On cold silicon their nodes are still settling after 30 ns, and the CLS's leakage came out at -31 pW, against 3.2 pW from an operating point.
      - high
-     - The post script runs ``benches/chain_leak.sp`` as an operating point in the chain's run folder, with the chain deck's models, corner, seed and parameters.
-     - ``tests/test_bench.py`` (resistors in place of the copies against V squared over R, and a deck without models), and ``tests/test_bench_cross.py`` (a second operating point of the extracted cells within 10 %).
+     - The post script runs the leakage decks (``benches/chain_leak_cls_low.sp`` and three more, one copy each) as operating points in the chain's run folder, with the chain deck's models, corner, seed and parameters. A copy whose operating point did not converge, whose supply takes power back, or whose X is more than 10 % of VDD from its rail is left out with a note.
+     - ``tests/test_leak.py`` (resistors in place of the copies against V squared over R, a deck without models, recorded ngspice logs, and each refusal just past its limit), and ``tests/test_bench_cross.py`` (a second operating point of the extracted cells within 10 %).
    * - F3
      - The operating point of the whole chain at full supply did not converge on cold silicon at VDD 1.32 V, so every row lost that point.
      - high
