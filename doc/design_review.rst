@@ -196,7 +196,7 @@ After the shifter study, a post-layout chain kept outside the project showed tha
      - "No worse on the rows it was meant to improve" kept a resize aimed at cold delay that stopped cold mismatch samples. At cold 0.50 to 0.60 V a held copy may rest in the wrong state, and its leakage is then no figure of the cell.
      - high
      - A resize is kept only if it is better on the rows it aims at and no worse on every other gated row at every corner, mismatch samples included, compared on the extracted chain before and after. A leakage figure is refused where a held copy's X is not within 10 % of the rail that its A asks for.
-     - The resize records of the shifter rework, and the leakage post script's tests in ``tests/test_bench.py``.
+     - The resize records of the shifter rework, and ``tests/test_leak.py`` (X just inside and just past 10 % of VDD from its rail, with A low and with A high).
 
 Release 1 cells and the abutment array
 --------------------------------------
@@ -300,7 +300,7 @@ The chain, leakage and ring benches, the figures that ``hoplib/bench.py`` takes 
    * - F2
      - The leakage of the held copies was read from the transient. On cold silicon their nodes are still settling after 30 ns, and the CLS's leakage came out at -31 pW, against 3.2 pW from an operating point.
      - high
-     - The post script runs the leakage decks (``benches/chain_leak_cls_low.sp`` and three more, one copy each) as operating points in the chain's run folder, with the chain deck's models, corner, seed and parameters. A copy whose operating point did not converge, whose supply takes power back, or whose X is more than 10 % of VDD from its rail is left out with a note.
+     - The post script runs the leakage decks (``benches/chain_leak_cls_low.sp`` and three more, one copy each) as operating points in the chain's run folder, with the chain deck's models, corner, seed and parameters. A copy whose operating point did not converge, that draws less than nothing from its two supplies together, or whose X is more than 10 % of VDD from its rail is left out with a note.
      - ``tests/test_leak.py`` (resistors in place of the copies against V squared over R, a deck without models, recorded ngspice logs, and each refusal just past its limit), and ``tests/test_bench_cross.py`` (a second operating point of the extracted cells within 10 %).
    * - F3
      - The operating point of the whole chain at full supply did not converge on cold silicon at VDD 1.32 V, so every row lost that point.

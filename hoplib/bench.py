@@ -388,16 +388,19 @@ def check_held(values, state):
 
 
 def leak_power(values):
-    """Return the power (nW) that a held copy draws from its VDD and VDDL; neither may give power back."""
+    """Return the power (nW) that a held copy draws from its VDD and VDDL together.
+
+    One supply may take back a little gate current that the other feeds in (on cold silicon the CMLS held low
+    returns up to 0.24 pW to VDDL), but a copy that draws less than nothing is no settled held state.
+    """
     total = 0.0
     for supply in ("vdd", "vddl"):
         voltage = values[f"v({supply})"]
         if voltage <= 0:
             raise BenchError(f"{supply.upper()} is at {voltage} V in the operating point")
-        power = -voltage * values[f"i(v{supply})"] * 1e9
-        if power < 0:
-            raise BenchError(f"the copy draws {power:.4g} nW from {supply.upper()}, so current flows back into it")
-        total += power
+        total += -voltage * values[f"i(v{supply})"] * 1e9
+    if total < 0:
+        raise BenchError(f"the copy draws {total:.4g} nW from its supplies, so it gives power back")
     return total
 
 

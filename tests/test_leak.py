@@ -122,15 +122,18 @@ def test_power_of_constant_currents(vdd_current, vddl_current):
     assert power == pytest.approx(-(vdd_current * VDD + vddl_current * VDDL) * 1e9, rel=1e-9)
 
 
-@pytest.mark.parametrize("supply", ["vdd", "vddl"])
-@pytest.mark.parametrize("current, passes", [(-1e-18, True), (1e-18, False)])
-def test_supply_that_gives_power_back_fails(supply, current, passes):
-    print(f"ngspice reads {current:+.0e} A through the {supply.upper()} source, where a negative current is drawn")
-    values = held(0.0, **{f"{supply}_current": current})
+@pytest.mark.parametrize("supply, other", [("vdd", "vddl"), ("vddl", "vdd")])
+@pytest.mark.parametrize("step, passes", [(1e-18, True), (-1e-18, False)])
+def test_copy_that_gives_power_back_fails(supply, other, step, passes):
+    # The other supply draws 1 pA, and this one returns just less or just more power than that
+    level = {"vdd": VDD, "vddl": VDDL}
+    returned = (1e-12 * level[other] - step) / level[supply]
+    print(f"{supply.upper()} takes back {returned:.6e} A against 1 pA drawn from {other.upper()}")
+    values = held(0.0, **{f"{supply}_current": returned, f"{other}_current": -1e-12})
     if passes:
-        assert bench.leak_power(values) > 0
+        assert bench.leak_power(values) == pytest.approx(step * 1e9, abs=1e-12)
     else:
-        with pytest.raises(bench.BenchError, match=f"from {supply.upper()}, so current flows back into it"):
+        with pytest.raises(bench.BenchError, match="so it gives power back"):
             bench.leak_power(values)
 
 
@@ -222,7 +225,7 @@ def test_leakage_against_hand_calculation(tmp_path):
 
 
 def test_chain_prints_its_other_figures_when_a_copy_is_refused(tmp_path, monkeypatch, capsys):
-    print("the CMLS copy held low gives power back into VDDL")
+    print("the CMLS copy held low gives more power back into VDDL than it draws from VDD")
     run_folder(tmp_path)
     write_table(tmp_path / "chain.txt", chain_table(), bench.chain_columns())
     decks = resistor_decks()
@@ -239,4 +242,4 @@ def test_chain_prints_its_other_figures_when_a_copy_is_refused(tmp_path, monkeyp
         assert f"note: {name} not measured (the leakage of a held copy was not measured, see below)" in printed
         assert not [line for line in printed if line.startswith(f"{name} =")]
     assert [line for line in printed if line.startswith("note: cmls leakage with A low not measured: ")
-            and "from VDDL, so current flows back into it" in line]
+            and "so it gives power back" in line]

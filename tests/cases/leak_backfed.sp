@@ -1,9 +1,9 @@
-* hop chain bench, leakage: a copy held with A low whose VDDL takes 1 nA back from it
+* hop chain bench, leakage: a copy held with A low whose VDDL takes back 5 nA, more power than VDD feeds in
 
 Vvdd vdd 0 {vdd}
 Rvdd vdd 0 1.2g
 Vvddl vddl 0 {vddl}
-Ivddl 0 vddl 1n
+Ivddl 0 vddl 5n
 Rx x 0 1k
 
 .control

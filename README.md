@@ -222,7 +222,7 @@ The CLS and the CMLS are compared as in Figure 10 of *Low-power High-speed Level
 | `benches/chain_leak_cls_low.sp` and three more, one for each shifter and level of A | one copy of a shifter held with A low or high and loaded by hop_clkinvl_2, as an operating point | the leakage figures of the chain |
 | `benches/ring.sp` | nine such stages closed into a ring, one ring for each shifter | `mhz`, `stage_ps` |
 
-The chain deck writes its waveforms, and `hoplib/bench.py`, the bench's post script, computes the figures from them. It then runs four leakage decks in the same run folder, one for each shifter held with A low and with A high, with the models, corner, seed and parameters of the chain's own deck, because on cold silicon the held nodes are still settling after tens of nanoseconds and a transient cannot give their leakage. Each deck holds one copy and sets a `.nodeset` of its held state, because four copies in one deck did not converge on cold silicon. A copy's leakage is left out with a note where ngspice fell back to its transient operating point or ended on a failed gmin or source stepping, where either of its supplies takes power back, or where X is more than 10 % of VDD from the rail that A sets, because such an operating point is not a settled held state. At cold, the CMLS held low feeds 0.02 to 0.24 pW back into VDDL at VDDL 0.5 V, and up to VDDL 0.6 V with VDD at 1.32 V, so its leakage is left out there (`signoff sim signoff/hop.toml chain --samples 0` over VDDL 0.5 to 1.2 V). Delays run from A at VDDL/2 to X at VDD/2 and are the worst over stages 2 to 8 and the edges after 30 ns. The swing is the worst high level of X minus its worst low level, over all stages, each taken 100 ps before an edge of A. The overshoot is the largest step of X beyond either rail. Energy is drawn per shifter and cycle from the shifters' own VDD and VDDL sources, over whole cycles. `leak_ratio` is the CMLS to CLS ratio of the worse state, because a stopped clock can rest in either.
+The chain deck writes its waveforms, and `hoplib/bench.py`, the bench's post script, computes the figures from them. It then runs four leakage decks in the same run folder, one for each shifter held with A low and with A high, with the models, corner, seed and parameters of the chain's own deck, because on cold silicon the held nodes are still settling after tens of nanoseconds and a transient cannot give their leakage. Each deck holds one copy and sets a `.nodeset` of its held state, because four copies in one deck did not converge on cold silicon. A copy's leakage is left out with a note where ngspice fell back to its transient operating point or ended on a failed gmin or source stepping, where the copy draws less than nothing from its two supplies together, or where X is more than 10 % of VDD from the rail that A sets, because such an operating point is not a settled held state. One supply alone may take power back: at cold, the CMLS held low returns 0.02 to 0.24 pW of gate current to VDDL at VDDL 0.5 to 0.6 V while it draws more from VDD (`signoff sim signoff/hop.toml chain --samples 0` over VDDL 0.5 to 1.2 V). Delays run from A at VDDL/2 to X at VDD/2 and are the worst over stages 2 to 8 and the edges after 30 ns. The swing is the worst high level of X minus its worst low level, over all stages, each taken 100 ps before an edge of A. The overshoot is the largest step of X beyond either rail. Energy is drawn per shifter and cycle from the shifters' own VDD and VDDL sources, over whole cycles. `leak_ratio` is the CMLS to CLS ratio of the worse state, because a stopped clock can rest in either.
 
 A figure that cannot be measured is left out with a note, so its row fails. Where a shifter stops switching, the stages after it stop too: its own swing shows the fault, the delays and energy of that chain are left out, and the other chain's figures stand. The supplies ramp up from 0 V in 1 ns, because the operating point of a chain at full supply did not always converge on cold silicon at 1.32 V. The chain runs for 52 ns with a 40 ps maximum step, which stays within 1.1 ps of a 20 ps step in delay and within 2 ps in skew at typ and cold. The ring holds its first node low while the open chain settles and closes through a switch at 30 ns, so that a single edge runs round it. Its frequency comes from the last two laps of the 250 ns run after the first, which must agree within 1 %, so a ring slower than about 13.6 MHz is left unmeasured.
 
