@@ -11,6 +11,7 @@ import shutil
 import subprocess
 import sys
 import time
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -105,12 +106,11 @@ def chain_name(name):
 
 
 def corner_vdd(tree, corner):
-    import tomllib
-    data = tomllib.loads((Path(tree) / "signoff" / "hop.limits.toml").read_text())
-    for entry in data.get("corner", []):
-        if entry.get("name") == corner:
-            return float(entry["vdd"])
-    raise CompareError(f"no corner {corner} in the limits")
+    path = Path(tree) / "signoff" / "hop.limits.toml"
+    corners = sizing.read_corners(tomllib.loads(path.read_text()), path)
+    if corner not in corners:
+        raise CompareError(f"{path}: no corner {corner}")
+    return corners[corner]["vdd"]
 
 
 def _search(task):

@@ -283,3 +283,27 @@ def test_changed_bench_or_cell_is_stale(fixture_data, tmp_path):
     (extracted / "hop_lscls_1.spice").unlink()
     with pytest.raises(compare.CompareError, match="missing"):
         compare.stale(data, extracted, schematics, root)
+
+
+def test_earlier_bench_table_is_read(tmp_path):
+    path = tmp_path / "sizing.csv"
+    path.write_text("# generated\ncell,point,corner,vdd,vddl,gated,swing_pct,high_pct,low_pct,rise_ps,fall_ps,skew_ps,"
+                    "energy_vdd_fj,energy_vddl_fj,full_swing\n"
+                    "hop_lscmls_1,typ_1.20_0.65,typ,1.2,0.65,1,100,100,100,836.0,845.0,-9.0,35.1,4.4,1\n")
+    found = compare.read_before(path)[("hop_lscmls_1", "typ", 1.2, 0.65)]
+    assert found["skew_ps"] == pytest.approx(-9.0) and found["energy_fj"] == pytest.approx(39.5)
+    path.write_text(path.read_text().replace("836.0", "8x6.0"))
+    with pytest.raises(compare.CompareError, match="cannot read a row"):
+        compare.read_before(path)
+
+
+@pytest.mark.parametrize("search, chain", [(math.inf, 700.0), (700.0, math.nan), (700.0, 0.0)])
+def test_error_of_an_unmeasured_figure_is_no_number(search, chain):
+    assert math.isnan(compare.error(search, chain)) and compare.percent(search, chain) == ""
+
+
+@pytest.mark.parametrize("name, point", [("cold_vdd_1.32_vddl_0.65", ("cold", "1.32", "0.65")),
+                                         ("typ_vddl_1.2", ("typ", None, "1.2")), ("typ_vdd_1.32", None)])
+def test_chain_folder_names(name, point):
+    match = compare.POINT_FOLDER.match(name)
+    assert (match.groups() if match else None) == point

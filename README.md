@@ -299,14 +299,14 @@ signoff run signoff/hop.toml --only faults
 |---|---|
 | `tech/` | row template, rule values by the kit's rule names, layer numbers |
 | `cells/NAME/` | schematic and stick diagram of one cell, and the cell list of hop_array |
-| `hoplib/` | stick reader, layout generator, router, LEF writer, netlist reader and writer, cell and shifter schematics, abutment array, the kit paths and run set-up that the studies share |
-| `study/` | shifter sizing search, kit comparison bench, CMLS misses list, datasheet writer |
+| `hoplib/` | stick reader, layout generator, router, LEF writer, netlist reader and writer, cell and shifter schematics, abutment array, bench post script, the sizing search's chain stage and its annotation from an extracted netlist, the kit paths and run set-up that the studies share |
+| `study/` | shifter sizing search, search bench against the extracted chain, kit comparison bench, CMLS misses list, datasheet writer |
 | `views/` | committed SPICE and LEF views, each marked as generated with its generator's name |
 | `signoff/` | `hop.toml`, the locked `hop.limits.toml`, and `pending` |
 | `results/` | study results with the commit that made them |
 | `doc/` | row template document, design review table, shifter datasheet |
 | `benches/` | chain, leakage and ring decks that signoff runs |
-| `tests/` | unit tests, with `tests/cases/` for inputs written here, `tests/fixtures/` for files taken from elsewhere and `tests/faults/` for planted faults |
+| `tests/` | unit tests, with `tests/cases/` for inputs written here, `tests/fixtures/` for files taken from elsewhere (recorded ngspice logs, and extracted chain figures written by `make search-fixture`) and `tests/faults/` for planted faults |
 
 ## Run time
 
