@@ -320,7 +320,7 @@ The chain, leakage and ring benches, the figures that ``hoplib/bench.py`` takes 
    * - F6
      - The swing was the worse margin to either rail, so an output between 8 and 92 % of VDD read 92 %.
      - low
-     - The swing is the worst high level minus the worst low level. The sizing search still uses the worse margin, and no drawn output came near the difference.
+     - The swing is the worst high level minus the worst low level. The sizing search used the worse margin until its bench became one stage of the chain (R25), and now takes the swing as the chain does.
      - ``tests/test_bench.py`` (92 and 8 % reads 84 %).
    * - F7
      - The misses list sees only the points of the ratio rows, which are all that ``spec/values.csv`` holds.
@@ -330,8 +330,8 @@ The chain, leakage and ring benches, the figures that ``hoplib/bench.py`` takes 
    * - F8
      - The wiring-aware search sets each device's drain and source diffusion to 0.2 um times its width, while the kit's model takes 0.34 um when none is given, so the bench has less diffusion than the bare schematic.
      - low
-     - None in this study. The search's bench read 840 ps at typ for the CMLS that the extracted chain gives as 717 ps. The rework sizes again and should leave the kit's diffusion in place.
-     - The rework's sizing.
+     - None in that study, whose bench read 840 ps at typ for the CMLS that the extracted chain gives as 717 ps. The search bench now takes each device's diffusion from the last extraction per um of width (R25), and reads that CMLS at 700 ps.
+     - ``results/search_vs_chain.md`` and ``tests/test_stage.py``.
    * - F9
      - The sizing search holds every device to its drawn finger count, so the CLS's input nmos stays at one finger of 1.18 um. On cold silicon at VDD 1.32 V the CLS reaches full swing without mismatch (99.97 %), but 18 of 20 mismatch samples fall below 90 %.
      - medium
