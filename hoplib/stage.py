@@ -1,6 +1,5 @@
 # Search bench: one stage of the chain
 
-import math
 import subprocess
 from pathlib import Path
 
@@ -107,7 +106,3 @@ def run(folder, shifter_text, shifter_name, load_text, process, temp, vdd, vddl)
     if done.returncode != 0 or errors:
         raise BenchError(f"{folder}: ngspice failed ({errors[0] if errors else f'exit {done.returncode}'})")
     return measure(read_table(output, COLUMNS))
-
-
-def finite(figures):
-    return all(math.isfinite(figures[name]) for name in ("rise_ps", "fall_ps"))

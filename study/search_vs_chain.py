@@ -77,8 +77,8 @@ POINT_FOLDER = re.compile(r"^(\w+?)(?:_vdd_([0-9.]+))?_vddl_([0-9.]+)$")
 
 def chain_figures(tree, corners, vddls, jobs, out):
     """Run the extracted chain in tree with signoff sim and return {(corner, vdd, vddl): {kind: figures}}."""
-    spec = sizing.read_specification(Path(tree) / "signoff" / "hop.limits.toml")
-    defaults = {point.corner: point for point in spec.gated}
+    limits = Path(tree) / "signoff" / "hop.limits.toml"
+    known = sizing.read_corners(tomllib.loads(limits.read_text()), limits)
     # signoff sim exits with 1 where a row is missed, which is no fault of the run
     printed = run(["signoff", "sim", CONFIG, "chain", "--corner", ",".join(corners), "--samples", "0",
                    "--at", "vddl=" + ",".join(str(vddl) for vddl in vddls), "-j", str(jobs), "--out", str(out)],
@@ -88,10 +88,10 @@ def chain_figures(tree, corners, vddls, jobs, out):
     found = {}
     for folder in sorted((Path(out) / "spec" / "chain").iterdir()):
         match = POINT_FOLDER.match(folder.name)
-        if not match or match[1] not in defaults:
+        if not match or match[1] not in known:
             raise CompareError(f"{folder}: cannot tell the corner and supplies from the folder name")
         corner = match[1]
-        vdd = float(match[2]) if match[2] else corner_vdd(tree, corner)
+        vdd = float(match[2]) if match[2] else known[corner]["vdd"]
         try:
             figures = read_figures(folder / "post.log")
         except BenchError as error:
@@ -103,14 +103,6 @@ def chain_figures(tree, corners, vddls, jobs, out):
 
 def chain_name(name):
     return "skew_signed_ps" if name == "skew_ps" else name
-
-
-def corner_vdd(tree, corner):
-    path = Path(tree) / "signoff" / "hop.limits.toml"
-    corners = sizing.read_corners(tomllib.loads(path.read_text()), path)
-    if corner not in corners:
-        raise CompareError(f"{path}: no corner {corner}")
-    return corners[corner]["vdd"]
 
 
 def _search(task):
