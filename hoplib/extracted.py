@@ -65,6 +65,16 @@ def parameters(device, where):
     return found
 
 
+FLOATING_TIE = 1e12
+
+
+def floating_tie(resistor, used):
+    """Whether a resistor is Magic's tie of an unused well to ground rather than a piece of wire."""
+    _, net_a, net_b, ohms = resistor
+    nets = {net_a, net_b}
+    return "0" in nets and ohms >= FLOATING_TIE and not (nets - {"0"}) & used
+
+
 @dataclass(frozen=True)
 class Annotation:
     """Wiring of a drawn cell by net, and diffusion of each schematic device per um of its total width.
@@ -76,6 +86,7 @@ class Annotation:
     cell: str
     wiring: tuple
     diffusion: dict
+    ties: tuple = ()
 
 
 def annotation(path, schematic):
@@ -86,7 +97,10 @@ def annotation(path, schematic):
     """
     cell = read_cell(path, schematic.name)
     where = f"{path} ({schematic.name})"
-    if cell["resistors"]:
+    # Magic ties a well with no device in it to ground through 1e15 ohm, which is no wiring
+    used = {net for device in cell["devices"] for net in device["nets"]}
+    wires = [resistor for resistor in cell["resistors"] if not floating_tie(resistor, used)]
+    if wires:
         raise ExtractedError(f"{where}: holds wire resistors, and the annotation takes capacitance only")
 
     # Match each finger to its schematic device
@@ -127,7 +141,8 @@ def annotation(path, schematic):
         diffusion[name] = tuple(totals[part] / device.w for part in DIFFUSION)
 
     wiring = tuple((net_a, net_b, farads) for _, net_a, net_b, farads in cell["capacitors"])
-    return Annotation(schematic.name, wiring, diffusion)
+    ties = tuple((net_a, net_b, ohms) for _, net_a, net_b, ohms in cell["resistors"])
+    return Annotation(schematic.name, wiring, diffusion, ties)
 
 
 DEVICE_LINE = re.compile(r"^X(\S+)\s+(\S+\s+\S+\s+\S+\s+\S+)\s+(sg13_lv_[np]mos)\s+(.*)$", re.IGNORECASE)
@@ -162,6 +177,7 @@ def annotate(text, note):
             seen.add(name)
         if inside and words and words[0].lower() == ".ends":
             lines += [f"Cwire{index} {net_a} {net_b} {farads:.5g}" for index, (net_a, net_b, farads) in enumerate(note.wiring)]
+            lines += [f"Rtie{index} {net_a} {net_b} {ohms:.5g}" for index, (net_a, net_b, ohms) in enumerate(note.ties)]
             inside = False
         lines.append(line)
     missing = sorted(set(note.diffusion) - seen)

@@ -113,6 +113,26 @@ def test_bad_annotation_fails(tmp_path, change, message):
         pair(tmp_path, extracted=change(PAIR_EXTRACTED))
 
 
+def test_tie_of_an_unused_well_is_not_wiring(tmp_path):
+    print("annotating from an extraction whose VDDL well holds no device")
+    text = PAIR_EXTRACTED.replace(".ends", "Cw2 well_0_0 VSS 1f\nRfloat0 well_0_0 0 1e15\n.ends")
+    note = pair(tmp_path, extracted=text)
+    assert note.ties == (("well_0_0", "0", pytest.approx(1e15)),)
+
+    # Keep the tie in the annotated netlist, so that the well's wiring has a path to ground
+    annotated = annotate(PAIR, note).splitlines()
+    assert "Rtie0 well_0_0 0 1e+15" in annotated
+    assert annotated.index("Rtie0 well_0_0 0 1e+15") < annotated.index(".ends")
+
+
+@pytest.mark.parametrize("resistor", ["Rfloat0 well_0_0 0 1e11", "Rfloat0 x 0 1e15", "Rfloat0 well_0_0 vss 1e15"],
+                         ids=["under the tie value", "on a device net", "not to ground"])
+def test_resistor_that_is_not_a_well_tie_fails(tmp_path, resistor):
+    print(f"annotating from an extraction with '{resistor}', which should fail")
+    with pytest.raises(ExtractedError, match="wire resistors"):
+        pair(tmp_path, extracted=PAIR_EXTRACTED.replace(".ends", f"{resistor}\n.ends"))
+
+
 def test_width_just_inside_one_percent_is_taken(tmp_path):
     text = PAIR_EXTRACTED.replace("ps=1.8u w=0.6u", "ps=1.8u w=0.605u")
     assert pair(tmp_path, extracted=text).diffusion["mp"][0] == pytest.approx(0.12 / 0.6)
