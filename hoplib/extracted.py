@@ -65,6 +65,30 @@ def parameters(device, where):
     return found
 
 
+def match_fingers(devices, schematic, where):
+    """Return {schematic device: [extracted devices]}, matching each extracted finger by its nets.
+
+    devices are read_cell's, with lower-case nets and model. A finger belongs to the schematic device with its
+    model, gate, body and the same two channel nets, in either order.
+    """
+    keys = {}
+    for name, device in schematic.devices.items():
+        key = (device.model.lower(), device.gate.lower(), device.body.lower(),
+               frozenset((device.drain.lower(), device.source.lower())))
+        if key in keys:
+            raise ExtractedError(f"{where}: devices {keys[key]} and {name} share their nets, so fingers cannot be told apart")
+        keys[key] = name
+    fingers = {name: [] for name in schematic.devices}
+    for device in devices:
+        drain, gate, source, body = device["nets"]
+        key = (device["model"], gate, body, frozenset((drain, source)))
+        if key not in keys:
+            raise ExtractedError(f"{where}: extracted device {device['name']} on {drain} {gate} {source} {body} "
+                                 "has no schematic device")
+        fingers[keys[key]].append(device)
+    return fingers
+
+
 @dataclass(frozen=True)
 class Annotation:
     """Wiring of a drawn cell by net, and diffusion of each schematic device per um of its total width.
@@ -90,21 +114,7 @@ def annotation(path, schematic):
         raise ExtractedError(f"{where}: holds wire resistors, and the annotation takes capacitance only")
 
     # Match each finger to its schematic device
-    keys = {}
-    for name, device in schematic.devices.items():
-        key = (device.model.lower(), device.gate.lower(), device.body.lower(),
-               frozenset((device.drain.lower(), device.source.lower())))
-        if key in keys:
-            raise ExtractedError(f"{where}: devices {keys[key]} and {name} share their nets, so fingers cannot be told apart")
-        keys[key] = name
-    fingers = {name: [] for name in schematic.devices}
-    for device in cell["devices"]:
-        drain, gate, source, body = device["nets"]
-        key = (device["model"], gate, body, frozenset((drain, source)))
-        if key not in keys:
-            raise ExtractedError(f"{where}: extracted device {device['name']} on {drain} {gate} {source} {body} "
-                                 "has no schematic device")
-        fingers[keys[key]].append(device)
+    fingers = match_fingers(cell["devices"], schematic, where)
 
     # Sum each device's diffusion on its schematic drain and source
     diffusion = {}
