@@ -313,7 +313,7 @@ LEAK_DECKS = {(kind, state): Path(__file__).resolve().parents[1] / "benches" / f
               for kind in KINDS for state in LEAK_STATES}
 LEAK_NAMES = ("v(x)", "v(vdd)", "i(vvdd)", "v(vddl)", "i(vvddl)")
 HEADER = re.compile(r"^\.(lib|include|inc|option|options|temp|param)\b", re.IGNORECASE)
-PRINTED = re.compile(r"^([vi]\(\w+\))\s*=\s*(\S+)$")
+PRINTED = re.compile(r"^([vi]\([\w.]+\))\s*=\s*(\S+)$")
 STEPPING = re.compile(r"(\w+(?: gmin)? stepping) (failed|completed)", re.IGNORECASE)
 
 # A held copy's X must be within this fraction of VDD of the rail that its A asks for
