@@ -239,6 +239,17 @@ signoff run signoff/hop.toml
 .venv/bin/python study/datasheet.py
 ```
 
+### Leakage by device
+
+The chain bench gives each held shifter's leakage as one total. `study/leak_split.py` solves the same operating points, at the corners of the specification and the VDDL values of row cmls_leak, and splits the total by schematic device, so that you can see which device leaks. Every terminal of every device is run through its own 0 V source, a device's power is the sum of its terminal voltages times the currents into it, and the fingers of one device are added up. With A high, X also feeds the gate current of the load, which the total includes and the table lists as the load input. The device powers and the load input must add up to the total within 1 % or 1 fW, whichever is larger, or the study stops with exit status 1 and writes no table.
+
+```sh
+signoff extract signoff/hop.toml hop_lscls_1 hop_lscmls_1 hop_clkinvl_2
+.venv/bin/python study/leak_split.py
+```
+
+The shifters are the extracted ones from `build/extracted`, or the schematic ones from `views/spice` with `--schematic`. The load is always the extracted hop_clkinvl_2. The runs go to `build/runs/leak_split`, one folder per operating point, unless you give `--out`, and `--jobs` (3 by default) sets how many ngspice runs go at a time. The tables go to `results/leak_split.md` and `results/leak_split.csv`. `tests/test_leak_split.py` holds the split to a hand calculation on one kit nmos.
+
 ### Sizing the shifters
 
 The sizing study `study/size_shifters.py` searches the device sizes of both shifters on a bench that is one stage of the chain (`hoplib/stage.py`). The clock drives hop_clkinvl_2, a first shifter, a second hop_clkinvl_2, the measured shifter, a third hop_clkinvl_2 and a last shifter, so the measured shifter has the chain's driver, load and input slope, and its figures are taken as the chain bench takes them. The candidate is its schematic netlist, annotated from the last extraction of the drawn cell by `hoplib/extracted.py`: every wiring capacitor between the same nets, and each device's drain and source diffusion per um of its width, so that the diffusion follows a candidate's widths. The annotated devices run with `pre_layout=0`, as the extracted ones do. With the kit's default of 1, the models add their own overlap and fringe capacitance on top of the extracted wiring, which made the earlier bench's CMLS about 20 % slower than the extracted chain.
@@ -300,7 +311,7 @@ signoff run signoff/hop.toml --only faults
 | `tech/` | row template, rule values by the kit's rule names, layer numbers |
 | `cells/NAME/` | schematic and stick diagram of one cell, and the cell list of hop_array |
 | `hoplib/` | stick reader, layout generator, router, LEF writer, netlist reader and writer, cell and shifter schematics, abutment array, bench post script, the sizing search's chain stage and its annotation from an extracted netlist, the kit paths and run set-up that the studies share |
-| `study/` | shifter sizing search, search bench against the extracted chain, kit comparison bench, CMLS misses list, datasheet writer |
+| `study/` | shifter sizing search, search bench against the extracted chain, kit comparison bench, leakage split by device, CMLS misses list, datasheet writer |
 | `views/` | committed SPICE and LEF views, each marked as generated with its generator's name |
 | `signoff/` | `hop.toml`, the locked `hop.limits.toml`, and `pending` |
 | `results/` | study results with the commit that made them |
