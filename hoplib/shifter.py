@@ -6,38 +6,33 @@ from hoplib.schematic import band as row_band
 PORTS = {"A": "in", "X": "out"}
 
 # Devices as (type, drain, gate, source, body)
+# mn2 takes A at its source with its gate on VDDL, so that A's own driver pulls q down and neither
+# edge waits on a VDDL pmos.
 INPUT_STAGE = {
-    "mil_p": ("p", "ac", "A", "VDDL", "VDDL"),
-    "mil_n": ("n", "ac", "A", "VSS", "VSS"),
-    "mtg_n": ("n", "at", "VDDL", "A", "VSS"),
-    "mtg_p": ("p", "at", "VSS", "A", "VDDL"),
+    "mn1": ("n", "qb", "A", "VSS", "VSS"),
+    "mn2": ("n", "q", "VDDL", "A", "VSS"),
 }
 
+# The CMLS's series pmos take A and its complement, which an inverter on VDDL makes
 CORES = {
     "cls": {
-        "mn1": ("n", "qb", "at", "VSS", "VSS"),
-        "mn2": ("n", "q", "ac", "VSS", "VSS"),
         "mp1": ("p", "qb", "q", "VDD", "VDD"),
         "mp2": ("p", "q", "qb", "VDD", "VDD"),
     },
     "cmls": {
-        "mn1": ("n", "qb", "at", "VSS", "VSS"),
-        "mn2": ("n", "q", "ac", "VSS", "VSS"),
+        "mil_p": ("p", "ac", "A", "VDDL", "VDDL"),
+        "mil_n": ("n", "ac", "A", "VSS", "VSS"),
         "mp1": ("p", "s1", "q", "VDD", "VDD"),
-        "mp3": ("p", "qb", "at", "s1", "VDD"),
+        "mp3": ("p", "qb", "A", "s1", "VDD"),
         "mp2": ("p", "s2", "qb", "VDD", "VDD"),
         "mp4": ("p", "q", "ac", "s2", "VDD"),
     },
 }
 
+# X is driven from qb alone, so it is held at every instant
 OUTPUT_STAGE = {
-    "mor_p": ("p", "r", "q", "VDD", "VDD"),
-    "mor_n": ("n", "r", "q", "VSS", "VSS"),
-    "mou_p2": ("p", "pu", "ac", "VDD", "VDD"),
-    "mou_p1": ("p", "X", "qb", "pu", "VDD"),
-    "mod_n1": ("n", "X", "qb", "VSS", "VSS"),
-    "mod_n2": ("n", "X", "r", "pd", "VSS"),
-    "mod_n3": ("n", "pd", "ac", "VSS", "VSS"),
+    "mo_p": ("p", "X", "qb", "VDD", "VDD"),
+    "mo_n": ("n", "X", "qb", "VSS", "VSS"),
 }
 
 
