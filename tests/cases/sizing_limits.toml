@@ -95,3 +95,33 @@ name = "cmls_faster_low"
 figure = "chain.delay_ratio"
 max = 0.8
 at = {vddl = 0.65}
+
+[[spec]]
+name = "cls_overshoot"
+figure = "chain.cls_overshoot_pct"
+max = 10
+at = {vddl = [0.65, 0.8, 1.2]}
+
+[[spec]]
+name = "cmls_overshoot"
+figure = "chain.cmls_overshoot_pct"
+max = 8
+at = {vddl = [0.65, 0.8, 1.2]}
+
+[[spec]]
+name = "cmls_skew_range"
+figure = "chain.cmls_skew_ps"
+max = 60
+at = {vddl = [0.8, 1.2]}
+
+[[spec]]
+name = "cmls_energy_low"
+figure = "chain.energy_ratio"
+max = 1.0
+at = {vddl = 0.65}
+
+[[spec]]
+name = "cmls_leak"
+figure = "chain.leak_ratio"
+max = 1.0
+at = {vddl = [0.7, 1.2]}
