@@ -944,6 +944,12 @@ def outcome_lines(finals, spec):
             lines.append(f"{cell.name} misses full swing at {', '.join(misses)}.")
         else:
             lines.append(f"{cell.name} reaches full swing at every gated point.")
+        beyond = [f"{point.name} ({result['overshoot_pct']:.1f} % against {spec.overshoot_bounds[spec.key(point)]:g})"
+                  for point, result in figures.stage.items()
+                  if result is not None and spec.key(point) in spec.overshoot_bounds
+                  and not result["overshoot_pct"] <= spec.overshoot_bounds[spec.key(point)]]
+        if beyond:
+            lines.append(f"Its overshoot is above its bound at {', '.join(beyond)}.")
         if cell.kind == "cmls":
             for point, result in figures.stage.items():
                 bound = spec.delay_bound(point)
@@ -961,6 +967,11 @@ def outcome_lines(finals, spec):
             ]
             if skewed:
                 lines.append(f"Its skew magnitude is above its bound at {', '.join(skewed)}.")
+            leaky = [f"{point.name} ({leak_ratios(figures, finals[CLS][1], point)[2]:.3f} against {spec.leak_bounds[spec.key(point)]:g})"
+                     for point in spec.leak_points
+                     if not leak_ratios(figures, finals[CLS][1], point)[2] <= spec.leak_bounds[spec.key(point)]]
+            if leaky:
+                lines.append(f"Its leakage ratio to the CLS is above its bound, or unmeasured, at {', '.join(leaky)}.")
         lines.append("")
     return lines
 
@@ -991,8 +1002,8 @@ def write_markdown(path, finals, facts, spec):
                   f"{facts['workers']} workers took {facts['minutes']:.1f} minutes, and {facts['failed']} failed.", ""]
     lines += size_lines(finals) + result_lines(finals, spec)
     lines += ["## Cost", "",
-              "This is the cost that the search gives the CMLS below against the CLS below. You can read how to "
-              "improve a sizing from the largest weighted row.", ""]
+              "This is the cost that the search gives the CMLS of this file against its CLS. The largest weighted "
+              "row shows you where a sizing loses most.", ""]
     if not facts["search"]:
         lines += margin_lines(spec)
     lines += cost_lines(facts["cost"]) + outcome_lines(finals, spec)
