@@ -696,7 +696,7 @@ def search(start, evaluate, bands, step, least_step, iterations):
     if state.step < least_step:
         stop = f"the step fell below {least_step:g} after {done} iterations"
     else:
-        stop = f"all {done} iterations ran"
+        stop = f"the iteration limit ({iterations}) was reached"
     return state, history, stop
 
 

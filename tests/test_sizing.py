@@ -381,7 +381,7 @@ def test_search_stops_after_its_iterations():
     start = {**START, "mn1": (0.20, 0.13, 1)}
     state, history, stop = sizing.search(start, fake, BANDS, 0.25, 0.05, 2)
     print(f"{stop}: mn1 at {state.sizes['mn1'][0]} um")
-    assert len(history) == 3 and stop == "all 2 iterations ran"
+    assert len(history) == 3 and stop == "the iteration limit (2) was reached"
     assert state.sizes["mn1"][0] == pytest.approx(0.31)
 
 
