@@ -97,7 +97,7 @@ To add a cell to the build, you add its name to `CELLS` in the Makefile (a tap o
 
 ### Schematic
 
-`schematic.py` builds an Hdl21 module from the kit's devices through ihp-hdl21 and writes it with `hoplib/netlist.py`. Most cells give a table of devices, each as type, drain, gate, source and body, and a table of sizes, and `hoplib/schematic.py` builds the module from them, adding the supply ports VDD, VDDL and VSS after the signal ports. The netlist holds one subcircuit, a title line that names its generator, and a `*.PININFO` line that gives each port's direction (for example `A:I X:O VDD:B VDDL:B VSS:B`). The LEF writer takes the pin directions from that line. Device sizes are written in the schematic only, as total width, length and number of fingers, so a sizing change touches one file. The shifters take theirs from the sizing study `study/size_shifters.py`, whose result is `results/sizing.md`. The study reads its corners, points and bounds from the locked specification, gates the ends of each swing row's VDDL range and prints the points between them. Run with `--committed`, it simulates the committed shifter netlists at the same points without a search and writes `results/committed_points.md`. Its bench is described under "Sizing the shifters" below.
+`schematic.py` builds an Hdl21 module from the kit's devices through ihp-hdl21 and writes it with `hoplib/netlist.py`. Most cells give a table of devices, each as type, drain, gate, source and body, and a table of sizes, and `hoplib/schematic.py` builds the module from them, adding the supply ports VDD, VDDL and VSS after the signal ports. The netlist holds one subcircuit, a title line that names its generator, and a `*.PININFO` line that gives each port's direction (for example `A:I X:O VDD:B VDDL:B VSS:B`). The LEF writer takes the pin directions from that line. Device sizes are written in the schematic only, as total width, length and number of fingers, so a sizing change touches one file. The shifters take theirs from the sizing study `study/size_shifters.py`, which writes `results/sizing.md`. The study reads its corners, points and bounds from the locked specification, gates the ends of each swing row's VDDL range and prints the points between them. Run with `--committed`, it simulates the committed shifter netlists at the same points without a search, holds them at the points of the leakage row and writes `results/committed_points.md`. Its bench and its search are described under "Sizing the shifters" below.
 
 The two shifters are built from the kit's devices by their model names, `sg13_lv_nmos` and `sg13_lv_pmos`, so the order in which ihp-hdl21 lists its devices does not matter. `tests/test_netlists.py` checks the written netlists for that, and checks that the CLS and the CMLS hold the same input and output stage devices with the same connections.
 
@@ -252,7 +252,23 @@ The shifters are the extracted ones from `build/extracted`, or the schematic one
 
 ### Sizing the shifters
 
-The sizing study `study/size_shifters.py` searches the device sizes of both shifters on a bench that is one stage of the chain (`hoplib/stage.py`). The clock drives hop_clkinvl_2, a first shifter, a second hop_clkinvl_2, the measured shifter, a third hop_clkinvl_2 and a last shifter, so the measured shifter has the chain's driver, load and input slope, and its figures are taken as the chain bench takes them. The candidate is its schematic netlist, annotated from the last extraction of the drawn cell by `hoplib/extracted.py`: every wiring capacitor between the same nets, and each device's drain and source diffusion per um of its width, so that the diffusion follows a candidate's widths. The annotated devices run with `pre_layout=0`, as the extracted ones do. With the kit's default of 1, the models add their own overlap and fringe capacitance on top of the extracted wiring, which made the earlier bench's CMLS about 20 % slower than the extracted chain.
+The sizing study `study/size_shifters.py` searches the device widths of the CMLS on a bench that is one stage of the chain (`hoplib/stage.py`). The clock drives hop_clkinvl_2, a first shifter, a second hop_clkinvl_2, the measured shifter, a third hop_clkinvl_2 and a last shifter, so the measured shifter has the chain's driver, load and input slope, and its figures are taken as the chain bench takes them. The candidate is its schematic netlist, annotated from the last extraction of the drawn cell by `hoplib/extracted.py`: every wiring capacitor between the same nets, and each device's drain and source diffusion per um of its width, so that the diffusion follows a candidate's widths. The annotated devices run with `pre_layout=0`, as the extracted ones do. With the kit's default of 1, the models add their own overlap and fringe capacitance on top of the extracted wiring, which made the earlier bench's CMLS about 20 % slower than the extracted chain.
+
+Each shifter's leakage is solved as an operating point with the chain bench's own leakage decks (`benches/chain_leak_*.sp`), written and read by `hoplib/bench.py`: one copy held with A tied to its own VSS or VDDL, X loaded by the extracted hop_clkinvl_2, and a nodeset of the held state. A copy that the chain bench would refuse counts as unmeasured.
+
+The search sizes the CMLS only. The CLS is the paper's reference and keeps its committed core, but it shares the CMLS's output stage (mo_p and mo_n), so it is simulated again, once, for every output stage that a candidate brings. A candidate is scored at the gated points, at the printed points of the skew and ratio rows, and at the VDDL points of the leakage row at every corner in both held states. Its cost is a weighted sum of violations of these rows, each moved inward by a margin:
+
+| Rows | Figure held |
+|---|---|
+| swing and overshoot rows | the CMLS's swing and overshoot |
+| cmls_delay_slow, cmls_delay_cold, cmls_delay_cold_high_vdd | the CMLS's mean delay |
+| cmls_skew | the CMLS's skew magnitude |
+| cmls_faster_low, cmls_energy_low | the CMLS's delay and energy over the CLS's at the same point |
+| cmls_leak | the CMLS's leakage over the CLS's in the same held state, each state on its own |
+
+The margins and weights are constants at the head of the cost in `study/size_shifters.py`, each with its reason. A figure that is not measured, for the CMLS or for the CLS that it is compared with, adds to the cost as a violation. The typical delay (cmls_delay_typ) and the skew at VDDL 1.2 V (the points of cmls_skew_range) form a soft part, which decides only between candidates whose violations are equal.
+
+The search is a coordinate descent from the committed CMLS. Each iteration scales every device's width by 1 - s and 1 + s, and takes the best candidate if it lowers the cost. Otherwise s is halved. Widths stay on the 10 nm grid, between 0.15 um and the band's finger limit (`FINGER_LIMIT` in `tech/template.py`), and lengths and finger counts stay as drawn, so the committed sticks still hold the result. s starts at `--step` (0.25), and the search stops once it falls below `--least-step` (0.05) or after `--iterations` (20). `--workers` (3 by default) sets how many ngspice runs go at a time, each on one thread, in `build/runs/sizing`, and `--out` moves the tables away from `results/`. `tests/test_sizing.py` holds the cost to cases just past and just inside each bound and with missing figures, the descent to a fake evaluator, and the held-copy deck to a hand calculation on resistors.
 
 The study reads the extraction from `build/extracted`, so you extract the cells first. It refuses an extraction whose device widths do not match the committed schematic, which is the case after a resize until the cell is drawn and extracted again.
 
@@ -260,6 +276,7 @@ The study reads the extraction from `build/extracted`, so you extract the cells 
 make
 signoff extract signoff/hop.toml hop_lscls_1 hop_lscmls_1 hop_clkinvl_2
 .venv-hdl/bin/python study/size_shifters.py --committed
+.venv-hdl/bin/python study/size_shifters.py --iterations 20
 ```
 
 `make search-table` sets the search bench beside the extracted chain at the ten gated points and writes `results/search_vs_chain.md`. `tests/test_stage.py` holds the rising and the falling delay of the search bench each within 10 % of the extracted chain at typ and VDDL 0.65 V, on the committed sizes and on those of commit 89f4d77 with its own extraction, and requires both to rank the two sizings alike. Their extracted figures are the fixture `tests/fixtures/search_bench.json`, stamped with digests of the extracted netlists, the schematics and the bench files. A changed one fails the test as stale, and `make search-fixture` writes the fixture again, building 89f4d77 in a git worktree under `build/runs`.
