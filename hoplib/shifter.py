@@ -13,19 +13,17 @@ INPUT_STAGE = {
     "mn2": ("n", "q", "VDDL", "A", "VSS"),
 }
 
-# The CMLS's series pmos take A and its complement, which an inverter on VDDL makes
+# The CMLS's series pmos, gated by A like mn1 below it, cuts qb's pull-up while mn1 pulls qb down.
+# q's pull-up sets no edge of X, so it stays a plain weak pmos in both cells.
 CORES = {
     "cls": {
         "mp1": ("p", "qb", "q", "VDD", "VDD"),
         "mp2": ("p", "q", "qb", "VDD", "VDD"),
     },
     "cmls": {
-        "mil_p": ("p", "ac", "A", "VDDL", "VDDL"),
-        "mil_n": ("n", "ac", "A", "VSS", "VSS"),
         "mp1": ("p", "s1", "q", "VDD", "VDD"),
         "mp3": ("p", "qb", "A", "s1", "VDD"),
-        "mp2": ("p", "s2", "qb", "VDD", "VDD"),
-        "mp4": ("p", "q", "ac", "s2", "VDD"),
+        "mp2": ("p", "q", "qb", "VDD", "VDD"),
     },
 }
 

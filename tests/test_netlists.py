@@ -9,7 +9,7 @@ from hoplib import spice
 
 HDL = ROOT / ".venv-hdl" / "bin" / "python"
 SHIFTERS = ("hop_lscls_1", "hop_lscmls_1")
-CORE = {"mil_p", "mil_n", "mp1", "mp2", "mp3", "mp4"}
+CORE = {"mp1", "mp2", "mp3"}
 MODEL_BY_BODY = {"VSS": "sg13_lv_nmos", "VDD": "sg13_lv_pmos", "VDDL": "sg13_lv_pmos"}
 
 # Reorder the package's device list before the schematic is built
