@@ -7,8 +7,8 @@ PORTS = {"A": "in", "X": "out"}
 
 # Devices as (type, drain, gate, source, body)
 # mn2 takes A at its source with its gate on VDDL, so that A's own driver pulls q down and neither
-# edge waits on a VDDL pmos.
-INPUT_STAGE = {
+# edge waits on a VDDL pmos. Both cores take A this way, so neither cell has an input stage.
+INPUTS = {
     "mn1": ("n", "qb", "A", "VSS", "VSS"),
     "mn2": ("n", "q", "VDDL", "A", "VSS"),
 }
@@ -17,10 +17,12 @@ INPUT_STAGE = {
 # q's pull-up sets no edge of X, so it stays a plain weak pmos in both cells.
 CORES = {
     "cls": {
+        **INPUTS,
         "mp1": ("p", "qb", "q", "VDD", "VDD"),
         "mp2": ("p", "q", "qb", "VDD", "VDD"),
     },
     "cmls": {
+        **INPUTS,
         "mp1": ("p", "s1", "q", "VDD", "VDD"),
         "mp3": ("p", "qb", "A", "s1", "VDD"),
         "mp2": ("p", "q", "qb", "VDD", "VDD"),
@@ -35,10 +37,10 @@ OUTPUT_STAGE = {
 
 
 def devices(kind):
-    """Return the device table of a shifter, input stage first."""
+    """Return the device table of a shifter, core first."""
     if kind not in CORES:
         raise ValueError(f"unknown shifter core {kind!r}, expected one of {sorted(CORES)}")
-    return {**INPUT_STAGE, **CORES[kind], **OUTPUT_STAGE}
+    return {**CORES[kind], **OUTPUT_STAGE}
 
 
 def band(name, kind):

@@ -9,7 +9,7 @@ from hoplib import spice
 
 HDL = ROOT / ".venv-hdl" / "bin" / "python"
 SHIFTERS = ("hop_lscls_1", "hop_lscmls_1")
-CORE = {"mp1", "mp2", "mp3"}
+CORE = {"mn1", "mn2", "mp1", "mp2", "mp3"}
 MODEL_BY_BODY = {"VSS": "sg13_lv_nmos", "VDD": "sg13_lv_pmos", "VDDL": "sg13_lv_pmos"}
 
 # Reorder the package's device list before the schematic is built
@@ -88,25 +88,25 @@ def test_a_device_missing_from_the_package_is_refused():
 def test_shifters_share_their_stages(written, source):
     paths = written if source == "written" else committed()
     stages = set(connections(paths["hop_lscls_1"])) - CORE
-    assert stages == {"mn1", "mn2", "mo_p", "mo_n"}, f"{sorted(stages)} outside the core"
+    assert stages == {"mo_p", "mo_n"}, f"{sorted(stages)} outside the core"
     assert stage_differences(*paths.values()) == []
 
 
 def test_cores_differ_by_the_series_pmos(written):
     cls, cmls = (connections(written[cell]) for cell in SHIFTERS)
-    assert set(cls) & CORE == {"mp1", "mp2"}
+    assert set(cls) & CORE == {"mn1", "mn2", "mp1", "mp2"}
     assert set(cmls) & CORE == CORE
 
 
 STAGE_FAULTS = [
     ("hop_lscls_1", "Xmo_n X qb VSS VSS", "Xmo_n X q VSS VSS"),
-    ("hop_lscls_1", "Xmn2 q VDDL A VSS", "Xmn2 q A VSS VSS"),
-    ("hop_lscmls_1", "Xmn1 qb A VSS VSS sg13_lv_nmos", "Xmn1 qb A VSS VSS sg13_lv_pmos"),
+    ("hop_lscls_1", "Xmo_p X qb VDD VDD", "Xmo_p X q VDD VDD"),
+    ("hop_lscmls_1", "Xmo_n X qb VSS VSS sg13_lv_nmos", "Xmo_n X qb VSS VSS sg13_lv_pmos"),
     ("hop_lscmls_1", "Xmo_p X qb VDD VDD sg13_lv_pmos", "* dropped"),
 ]
 
 
-@pytest.mark.parametrize("cell, old, new", STAGE_FAULTS, ids=["CLS mo_n gate", "CLS mn2 driven at its gate", "CMLS mn1 model", "CMLS mo_p dropped"])
+@pytest.mark.parametrize("cell, old, new", STAGE_FAULTS, ids=["CLS mo_n gate", "CLS mo_p gate", "CMLS mo_n model", "CMLS mo_p dropped"])
 def test_a_stage_changed_in_one_shifter_is_found(written, tmp_path, cell, old, new):
     # Change one stage device in one shifter only, as a random fault draw did
     text = written[cell].read_text()

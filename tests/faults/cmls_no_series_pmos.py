@@ -1,11 +1,11 @@
 # Deliberate test bug: CMLS without its added pmos, in layout
 #
-# This script damages a built layout on purpose. It removes the gates of the two series
-# pmos of hop_lscmls_1 (mp3 and mp4) from build/gds/hop_lscmls_1.gds and joins each one's
-# source to its drain on Metal1. In the fault cmls_no_series_pmos_layout the schematic keeps
-# the two devices, so sign-off's lvs of hop_lscmls_1 must fail. In the fault cmls_no_series_pmos
-# a patch removes them from the schematic too, so that layout and schematic agree, and the chain bench must find the
-# CMLS no faster than 0.8 times the CLS. It is run only by the faults check, on a copy of the project.
+# This script damages a built layout on purpose. It removes the gate of the series pmos of
+# hop_lscmls_1 (mp3) from build/gds/hop_lscmls_1.gds and joins its source to its drain on
+# Metal1. In the fault cmls_no_series_pmos_layout the schematic keeps the device, so sign-off's
+# lvs of hop_lscmls_1 must fail. In the fault cmls_no_series_pmos a patch removes it from the
+# schematic too, so that layout and schematic agree, and the chain bench must find the CMLS no
+# faster than 0.8 times the CLS. It is run only by the faults check, on a copy of the project.
 
 import sys
 from pathlib import Path
@@ -19,7 +19,7 @@ from tech import layers as L  # noqa: E402
 
 CELL = "hop_lscmls_1"
 GDS = Path("build/gds") / f"{CELL}.gds"
-SERIES = ("mp3", "mp4")
+SERIES = ("mp3",)
 
 # Find the two devices where the generator put them
 sheet = stick.read(Path("cells") / CELL / "stick.txt")

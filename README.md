@@ -20,12 +20,12 @@ The cells built so far are listed below. Every row cell also has the pins VDD, V
 | hop_fill_1, hop_fill_2, hop_fill_4 | filler, carrying the rails, wells and strap | none | 1, 2, 4 |
 | hop_tiehi | H = 1 | H (VDD) | 4 |
 | hop_tielo | L = 0 | L (VDD) | 4 |
-| hop_lscls_1 | X = A, conventional cross-coupled level shifter (CLS) | A (VDDL), X (VDD) | 19 |
-| hop_lscmls_1 | X = A, contention-mitigated level shifter (CMLS) | A (VDDL), X (VDD) | 23 |
+| hop_lscls_1 | X = A, conventional cross-coupled level shifter (CLS) | A (VDDL), X (VDD) | 10 |
+| hop_lscmls_1 | X = A, contention-mitigated level shifter (CMLS) | A (VDDL), X (VDD) | 10 |
 | hop_clkinvl_2 | Y = !A, two-finger clock inverter on VDDL | A (VDD or VDDL), Y (VDDL) | 4 |
 | hop_clkbuf_8 | X = A, X8 clock buffer with balanced edges | A, X (VDD) | 13 |
 
-The CLS and the CMLS share one input stage and one output stage (`hoplib/shifter.py`), so they differ only in their core. The CMLS adds a series pmos between each cross-coupled pmos and its internal node, gated by the same input as the nmos below that node. The tie cells drive their output from a transistor whose gate is held by a diode-connected device, so that no gate in the cell is tied straight to a rail. The clock buffer's nmos are sized for equal rising and falling delays into 50 fF at the typ, slow and cold corners on the schematic.
+The CLS and the CMLS share their output stage (`hoplib/shifter.py`), a static inverter from the internal node qb to X, so X is driven at every instant. Both take A straight into their core: mn1 pulls qb down with A at its gate, and mn2 pulls q down with its gate on VDDL and A at its source, so that A's own driver sinks q's current and no VDDL pmos sits in the path of either edge. X rises when mn1 pulls qb down, and falls when mn2 pulls q down and mp1 then pulls qb up. The CMLS adds one series pmos, mp3, between mp1 and qb, gated by A like mn1 below it, so that qb's pull-up is cut while mn1 pulls qb down and is strong while qb rises. q's pull-up sets no edge of X, so it is a weak long pmos in both cells and has no series pmos. Drive A from a cell at least as strong as hop_clkinvl_2, because A carries q's discharge current. The tie cells drive their output from a transistor whose gate is held by a diode-connected device, so that no gate in the cell is tied straight to a rail. The clock buffer's nmos are sized for equal rising and falling delays into 50 fF at the typ, slow and cold corners on the schematic.
 
 hop_clkinvl_2 takes its nmos source down to the VSS rail on Metal2, past the VDDL pmos below it. The Via1 that lands on the rail keeps half a spacing from the cell edge, so its Metal1 pad reaches 0.395 um, and the generator leaves out the lowest contact of the two outer pmos columns to keep M1.b from it. The pmos keep the band's 0.73 um fingers.
 
@@ -99,7 +99,7 @@ To add a cell to the build, you add its name to `CELLS` in the Makefile (a tap o
 
 `schematic.py` builds an Hdl21 module from the kit's devices through ihp-hdl21 and writes it with `hoplib/netlist.py`. Most cells give a table of devices, each as type, drain, gate, source and body, and a table of sizes, and `hoplib/schematic.py` builds the module from them, adding the supply ports VDD, VDDL and VSS after the signal ports. The netlist holds one subcircuit, a title line that names its generator, and a `*.PININFO` line that gives each port's direction (for example `A:I X:O VDD:B VDDL:B VSS:B`). The LEF writer takes the pin directions from that line. Device sizes are written in the schematic only, as total width, length and number of fingers, so a sizing change touches one file. The shifters take theirs from the sizing study `study/size_shifters.py`, which writes `results/sizing.md`. The study reads its corners, points and bounds from the locked specification, gates the ends of each swing row's VDDL range and prints the points between them. Run with `--committed`, it simulates the committed shifter netlists at the same points without a search, holds them at the points of the leakage row and writes `results/committed_points.md`. Its bench and its search are described under "Sizing the shifters" below.
 
-The two shifters are built from the kit's devices by their model names, `sg13_lv_nmos` and `sg13_lv_pmos`, so the order in which ihp-hdl21 lists its devices does not matter. `tests/test_netlists.py` checks the written netlists for that, and checks that the CLS and the CMLS hold the same input and output stage devices with the same connections.
+The two shifters are built from the kit's devices by their model names, `sg13_lv_nmos` and `sg13_lv_pmos`, so the order in which ihp-hdl21 lists its devices does not matter. `tests/test_netlists.py` checks the written netlists for that, and checks that the CLS and the CMLS hold the same output stage devices with the same connections, and that their cores differ by the series pmos alone.
 
 ### Stick diagram
 
