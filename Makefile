@@ -83,7 +83,7 @@ search-fixture: all
 
 # Search bench beside the extracted chain at the gated points
 search-table: all
-	$(PYTHON) study/search_vs_chain.py --before results/sizing.csv
+	$(PYTHON) study/search_vs_chain.py
 
 unit: $(VENV) $(VENV_HDL)
 	$(PYTHON) -m pytest -v tests

@@ -33,8 +33,8 @@ FIGURES = ("rise_ps", "fall_ps", "skew_ps", "energy_fj")
 TOLERANCE = 0.10
 BENCH_FILES = ("benches/chain.sp", "hoplib/bench.py", "hoplib/stage.py", "hoplib/extracted.py")
 FIXTURE_POINT = ("typ", 1.2, 0.65)
-# The sizes before the Figure 10 study's resize, drawn at this commit
-SECOND_SIZING = "89f4d77"
+# The reworked cells with other sizes, drawn from the same sticks
+SECOND_SIZING = "e01930d"
 
 
 class CompareError(RuntimeError):

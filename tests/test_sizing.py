@@ -179,7 +179,8 @@ def test_passing_figures_cost_nothing():
     found = sizing.cost(cmls, cls, SPEC)
     print(f"figures inside every aim: {sizing.cost_text(found)}")
     assert found.violation == 0
-    assert found.soft == pytest.approx(100.0 / 350.0)
+    leakage = sum(sizing.LEAK_WEIGHT / CLS_LEAK / SPEC.leak_bounds[SPEC.key(point)] for point in SPEC.leak_points) * 2
+    assert found.soft == pytest.approx(100.0 / 350.0 + leakage)
 
 
 SLOW = ("slow", 1.08, 0.65)
@@ -207,13 +208,10 @@ def push(kind, past):
         cmls.stage[spec_point(*LOW)]["delay_ps"] = sizing.RATIO_MARGIN * SPEC.delay_ratio_bounds[LOW] * CLS_DELAY * factor
     elif kind == "energy_ratio":
         cmls.stage[spec_point(*LOW)]["energy_fj"] = sizing.RATIO_MARGIN * SPEC.energy_ratio_bounds[LOW] * CLS_ENERGY * factor
-    elif kind in ("leak low", "leak high"):
-        point = SPEC.leak_points[-1]
-        cmls.leak[(point, kind.split()[1])] = sizing.LEAK_MARGIN * SPEC.leak_bounds[SPEC.key(point)] * CLS_LEAK * factor
     return cmls, cls
 
 
-KINDS = ["swing", "overshoot", "delay", "skew", "negative skew", "delay_ratio", "energy_ratio", "leak low", "leak high"]
+KINDS = ["swing", "overshoot", "delay", "skew", "negative skew", "delay_ratio", "energy_ratio"]
 
 
 @pytest.mark.parametrize("past", [True, False], ids=["past", "inside"])
@@ -241,7 +239,23 @@ def test_leak_ratio_takes_the_worse_state(worse):
     assert ratio == pytest.approx(1.5)
     assert (low, high) == (pytest.approx(1.5), pytest.approx(0.5)) if worse == "low" else (pytest.approx(0.5), pytest.approx(1.5))
     found = sizing.cost(cmls, cls, SPEC)
-    assert found.terms["leak"] == pytest.approx(1.5 / sizing.LEAK_MARGIN - 1)
+    assert found.violation == 0
+
+    # Count both states in the soft part, whichever of them leaks more
+    base = sizing.cost(*passing(), SPEC)
+    bound = SPEC.leak_bounds[SPEC.key(point)]
+    assert found.soft - base.soft == pytest.approx(sizing.LEAK_WEIGHT * (1.5 + 0.5 - 2 / CLS_LEAK) / bound)
+
+
+@pytest.mark.parametrize("state", ["low", "high"])
+def test_more_leakage_in_either_state_costs_more(state):
+    print(f"the CMLS leaks 1 % more than the CLS with A {state}")
+    cmls, cls = passing()
+    point = SPEC.leak_points[-1]
+    base = sizing.cost(cmls, cls, SPEC)
+    cmls.leak[(point, state)] *= 1.01
+    found = sizing.cost(cmls, cls, SPEC)
+    assert found.violation == base.violation and found.soft > base.soft
 
 
 @pytest.mark.parametrize("sign", [1, -1], ids=["rise later", "fall later"])
@@ -285,7 +299,7 @@ def test_soft_part_holds_the_typical_delay_and_the_range_skew():
     found = sizing.cost(cmls, cls, SPEC)
     print(f"typical delay at 5 times its bound, skew at 1.2 V at 3 times: {sizing.cost_text(found)}")
     assert found.violation == 0
-    assert found.soft == pytest.approx(5 + sizing.RANGE_SKEW_WEIGHT * 2)
+    assert found.soft - sizing.cost(*passing(), SPEC).soft == pytest.approx(5 - 100.0 / 350.0 + sizing.RANGE_SKEW_WEIGHT * 2)
 
 
 def test_typical_point_unmeasured_makes_the_soft_part_infinite():

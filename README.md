@@ -264,9 +264,8 @@ The search sizes the CMLS only. The CLS is the paper's reference and keeps its c
 | cmls_delay_slow, cmls_delay_cold, cmls_delay_cold_high_vdd | the CMLS's mean delay |
 | cmls_skew | the CMLS's skew magnitude |
 | cmls_faster_low, cmls_energy_low | the CMLS's delay and energy over the CLS's at the same point |
-| cmls_leak | the CMLS's leakage over the CLS's in the same held state, each state on its own |
 
-The margins and weights are constants at the head of the cost in `study/size_shifters.py`, each with its reason. A figure that is not measured, for the CMLS or for the CLS that it is compared with, adds to the cost as a violation. The typical delay (cmls_delay_typ) and the skew at VDDL 1.2 V (the points of cmls_skew_range) form a soft part, which decides only between candidates whose violations are equal.
+The margins and weights are constants at the head of the cost in `study/size_shifters.py`, each with its reason. A figure that is not measured, for the CMLS or for the CLS that it is compared with, adds to the cost as a violation. The leakage ratios (cmls_leak, the CMLS over the CLS in each held state on its own), the typical delay (cmls_delay_typ) and the skew at VDDL 1.2 V (the points of cmls_skew_range) form a soft part, which decides only between candidates whose violations are equal. Leakage is soft because on hot silicon it trades against the skew: any qb pull-up strong enough to hold the skew at slow and VDDL 0.70 V leaks more with A high than the CLS's 0.15/0.6 um pmos.
 
 The search is a coordinate descent from the committed CMLS. Each iteration scales every device's width by 1 - s and 1 + s, and takes the best candidate if it lowers the cost. Otherwise s is halved. Widths stay on the 10 nm grid, between 0.15 um and the band's finger limit (`FINGER_LIMIT` in `tech/template.py`), and lengths and finger counts stay as drawn, so the committed sticks still hold the result. s starts at `--step` (0.25), and the search stops once it falls below `--least-step` (0.05) or after `--iterations` (20). `--workers` (3 by default) sets how many ngspice runs go at a time, each on one thread, in `build/runs/sizing`, and `--out` moves the tables away from `results/`. `tests/test_sizing.py` holds the cost to cases just past and just inside each bound and with missing figures, the descent to a fake evaluator, and the held-copy deck to a hand calculation on resistors.
 
@@ -279,7 +278,7 @@ signoff extract signoff/hop.toml hop_lscls_1 hop_lscmls_1 hop_clkinvl_2
 .venv-hdl/bin/python study/size_shifters.py --iterations 20
 ```
 
-`make search-table` sets the search bench beside the extracted chain at the ten gated points and writes `results/search_vs_chain.md`. `tests/test_stage.py` holds the rising and the falling delay of the search bench each within 10 % of the extracted chain at typ and VDDL 0.65 V, on the committed sizes and on those of commit 89f4d77 with its own extraction, and requires both to rank the two sizings alike. Their extracted figures are the fixture `tests/fixtures/search_bench.json`, stamped with digests of the extracted netlists, the schematics and the bench files. A changed one fails the test as stale, and `make search-fixture` writes the fixture again, building 89f4d77 in a git worktree under `build/runs`.
+`make search-table` sets the search bench beside the extracted chain at the ten gated points and writes `results/search_vs_chain.md`. `tests/test_stage.py` holds the rising and the falling delay of the search bench each within 10 % of the extracted chain at typ and VDDL 0.65 V, on the committed sizes and on those of commit e01930d with its own extraction, and requires both to rank the two sizings alike. Their extracted figures are the fixture `tests/fixtures/search_bench.json`, stamped with digests of the extracted netlists, the schematics and the bench files. A changed one fails the test as stale, and `make search-fixture` writes the fixture again, building e01930d in a git worktree under `build/runs`. That commit holds the reworked cells with the same sticks and other sizes.
 
 A resize is judged on the extracted chain, before and after. It is kept only if it is better on the rows it aims at and no worse on every other gated row at every corner, mismatch samples included, and the comparison is recorded with it.
 
