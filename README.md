@@ -250,6 +250,17 @@ signoff extract signoff/hop.toml hop_lscls_1 hop_lscmls_1 hop_clkinvl_2
 
 The shifters are the extracted ones from `build/extracted`, or the schematic ones from `views/spice` with `--schematic`. The load is always the extracted hop_clkinvl_2. The runs go to `build/runs/leak_split`, one folder per operating point, unless you give `--out`, and `--jobs` (3 by default) sets how many ngspice runs go at a time. The tables go to `results/leak_split.md` and `results/leak_split.csv`. `tests/test_leak_split.py` holds the split to a hand calculation on one kit nmos.
 
+### Rework comparison
+
+`study/rework_table.py` sets the chain bench's figures of both shifters before and after a change to them side by side, at the typ, slow and cold corners with VDDL at 0.65 and 0.7 V, and at cold with VDD at 1.32 V and VDDL at 0.65 V. You make one set of runs in a tree at each commit, the earlier one in a detached worktree under `build/runs` with its own netlists and layouts of hop_lscls_1, hop_lscmls_1 and hop_clkinvl_2, and then write the tables from your own tree:
+
+```sh
+signoff sim signoff/hop.toml chain --corner typ --samples 0 --at vddl=0.65,0.7 --out build/runs/after/typ -j 3
+.venv/bin/python study/rework_table.py --before-commit bb7978a --after-commit 5039028
+```
+
+The first command is run for each corner in each tree, with `--out` under `build/runs/before` or `build/runs/after` of your own tree (`--before` and `--after` name other folders). The delays, skew, energy and leakage are read from each run's `post.log`. The output's peak and dip are taken from its `chain.txt` over the stages and the window of the post script's swing and overshoot, and must give back the printed overshoot. The script refuses a missing run folder, figure or waveform column, a run whose supplies do not match its folder's name, and a tree that differs from the named commit in the files that shape the run. The tables go to `results/rework.md` and `results/rework.csv`. `tests/test_rework_table.py` holds the peak and dip to a hand calculation on a small case chain.
+
 ### Sizing the shifters
 
 The sizing study `study/size_shifters.py` searches the device widths of the CMLS on a bench that is one stage of the chain (`hoplib/stage.py`). The clock drives hop_clkinvl_2, a first shifter, a second hop_clkinvl_2, the measured shifter, a third hop_clkinvl_2 and a last shifter, so the measured shifter has the chain's driver, load and input slope, and its figures are taken as the chain bench takes them. The candidate is its schematic netlist, annotated from the last extraction of the drawn cell by `hoplib/extracted.py`: every wiring capacitor between the same nets, and each device's drain and source diffusion per um of its width, so that the diffusion follows a candidate's widths. The annotated devices run with `pre_layout=0`, as the extracted ones do. With the kit's default of 1, the models add their own overlap and fringe capacitance on top of the extracted wiring, which made the earlier bench's CMLS about 20 % slower than the extracted chain.
@@ -328,7 +339,7 @@ signoff run signoff/hop.toml --only faults
 | `tech/` | row template, rule values by the kit's rule names, layer numbers |
 | `cells/NAME/` | schematic and stick diagram of one cell, and the cell list of hop_array |
 | `hoplib/` | stick reader, layout generator, router, LEF writer, netlist reader and writer, cell and shifter schematics, abutment array, bench post script, the sizing search's chain stage and its annotation from an extracted netlist, the kit paths and run set-up that the studies share |
-| `study/` | shifter sizing search, search bench against the extracted chain, kit comparison bench, leakage split by device, CMLS misses list, datasheet writer |
+| `study/` | shifter sizing search, search bench against the extracted chain, kit comparison bench, leakage split by device, rework comparison, CMLS misses list, datasheet writer |
 | `views/` | committed SPICE and LEF views, each marked as generated with its generator's name |
 | `signoff/` | `hop.toml`, the locked `hop.limits.toml`, and `pending` |
 | `results/` | study results with the commit that made them |
