@@ -337,3 +337,83 @@ The chain, leakage and ring benches, the figures that ``hoplib/bench.py`` takes 
      - medium
      - None in this study, which sizes the shifters as they stand. The rework redraws both.
      - ``hop:spec:cls_mismatch_high_vdd`` and ``hop:spec:cmls_mismatch_high_vdd`` on the pending list.
+
+Shifter rework
+--------------
+
+Both shifters were redesigned after extraction showed the CMLS missing most of its rows. Neither cell has an input stage now. mn1 takes A at its gate and pulls qb down, and mn2 takes A at its source with its gate on VDDL and pulls q down through A's own driver, so no VDDL pmos sits in the path of either edge. The output stage is a static inverter from qb to X, shared by both cells, so X is driven at every instant. The CMLS keeps one series pmos, mp3, between mp1 and qb, gated by A. A first version also had a series pmos on q's side, gated by A's complement from a VDDL inverter (17c50ef). Its inverter's off pmos leaked 75 to 190 pW on slow silicon with A held high, and its energy came to 1.04 to 1.17 times the CLS's on the sizing study's bench (``study/size_shifters.py --committed`` at 17c50ef), so q's side keeps a plain weak pmos in both cells. The change was reviewed by a reviewer who had no part in it and got the issue's requirements, the plan's section on the shifters, the locked rows and a description of the change. The figures before and after are in ``results/rework.md`` (``study/rework_table.py``, runs at bb7978a and 5039028).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix (or reason for none)
+     - Covered by
+   * - S1
+     - The plan puts a series pmos between each cross-coupled pmos and its node, and the CMLS has one on qb's side only.
+     - high
+     - Kept, as a change to the plan. q's pull-up sets no edge of X, so a series pmos there buys no speed, and the complement of A that it needs costs a VDDL inverter whose leakage and energy broke the leakage and energy rows. The design is described in the README and here, because the plan's own text lies outside the project.
+     - ``tests/test_netlists.py`` (``test_cores_differ_by_the_series_pmos``), and LVS of the drawn cell against the schematic.
+   * - S2
+     - With A low the CMLS's off devices are the CLS's, so the leakage ratio has no stack to gain from, and the worse state sets the row.
+     - high
+     - None found that keeps the skew. On hot silicon with A high the CMLS's qb pull-up (mp1 0.40 and mp3 0.43 um) leaks more than the CLS's 0.15/0.6 um mp1, and the series pmos, at VDDL on its gate, hardly stacks there. The row stays open at 1.06 to 1.73, and the leakage is reported per device (``results/leak_split.md``).
+     - ``hop:spec:cmls_leak`` on the pending list, with three attempts in ``results/rework_attempts.md``.
+   * - S3
+     - X's fall waits for q to fall and for mp1 and mp3 to pull qb up, a second VDD stage that the rise does not have, so the skew moves with VDDL and corner.
+     - high
+     - None in this topology, because every static output on q and qb meets q = qb = 0 on both edges. The search holds the skew at VDDL 0.65 and 0.70 V, and the skew at VDDL 1.2 V enters its soft part. The skew is within 44 ps at five of its six points and -75.7 ps at slow and VDDL 0.70 V, and over the rest of the range it reaches 223 ps at cold and VDDL 1.2 V.
+     - ``hop:spec:cmls_skew`` on the pending list, and the stretch row ``cmls_skew_range`` printed by every run.
+   * - S4
+     - A carries q's discharge current, so a weaker driver than hop_clkinvl_2, or an ideal source in characterisation, changes the fall of q and the swing on cold silicon at VDD 1.32 V.
+     - medium
+     - The README asks for a driver at least as strong as hop_clkinvl_2. The characterisation issue must drive A from a real cell and give A a pin model that carries current.
+     - The chain and ring benches, which drive A from hop_clkinvl_2, and the issue "Characterisation".
+   * - S5
+     - With VDDL above VDD and A high, mn2 conducts from A into q, so current flows from VDDL into VDD.
+     - medium
+     - The leakage decks tie A to the copy's own VDDL and add the power of both supplies, so the current counts. mn2 has its own line in the split by device.
+     - ``cmls_leak`` at VDDL 1.2 V on slow and cold, and ``results/leak_split.md``.
+   * - S6
+     - The rule that no edge waits on a VDDL pmos holds inside the cell only, because A's own rise comes from the driver's VDDL pmos.
+     - medium
+     - The rule's scope is the cell. The delays run from A at VDDL/2, so the driver's slope enters only through A's shape.
+     - The chain bench's delays, which are taken from A at VDDL/2.
+   * - S7
+     - mn1 and mn2 were called a shared input stage although the CMLS may size them apart from the CLS.
+     - low
+     - Both nmos belong to the cores (``hoplib/shifter.py``), and only the output stage is shared. The CMLS's nmos are as wide as the CLS's (1.18 um).
+     - ``tests/test_netlists.py`` (``test_shifters_share_their_stages``).
+   * - S8
+     - Without mp3 the CMLS's core is the CLS's, so the planted fault flips no row while the delay ratio row is still open.
+     - medium
+     - The fault removes mp3 alone, from the schematic and from the layout, and the delay ratio row is met now (0.47 to 0.70), so the fault is caught.
+     - The faults ``cmls_no_series_pmos`` and ``cmls_no_series_pmos_layout`` in every signoff run.
+   * - S9
+     - Extraction had added about 45 % to the schematic's delay before, so margins from the schematic alone would mislead.
+     - medium
+     - The search runs on the schematic with the last extraction's wiring and diffusion, and its result was drawn, extracted and run in the chain. At typ and VDDL 0.65 V the search bench read 352 ps for the sizing that the extracted chain gives as 352 ps.
+     - ``tests/test_stage.py`` against the fixture of the committed sizes and of e01930d.
+   * - S10
+     - The CLS's pull-ups were set for full swing on cold silicon at VDD 1.32 V without mismatch.
+     - medium
+     - The CLS keeps mp1 at 0.15/0.6 um and mp2 at 0.15/1.0 um. With mismatch, 2 of its 20 samples stop there, against 18 before, and 1 of the CMLS's, against 6.
+     - ``hop:spec:cls_mismatch_high_vdd`` and ``hop:spec:cmls_mismatch_high_vdd`` on the pending list.
+   * - S11
+     - When A falls, qb floats until mp1 turns on, and the charge of s1 can spill into qb.
+     - low
+     - s1 is a shared, contacted diffusion of 0.13 fF of wiring. The overshoot rows bound any step of X beyond a rail.
+     - ``cmls_overshoot`` at every corner and VDDL.
+   * - S12
+     - The case against q's series pmos rested on one sizing.
+     - low
+     - That version was scored by the sizing study at its own committed sizes and searched for one iteration, which moved mn1 from 0.98 to 0.74 um and left its leakage and energy violations in place.
+     - ``results/committed_points.md`` at 17c50ef, in the repository's history.
+   * - S13
+     - Long pmos and the series pmos might not fit in 12 sites.
+     - low
+     - Both cells are 10 sites wide, the CLS with mp1 at 0.6 um and mp2 at 1.0 um long in gate columns of their own.
+     - The goals ``hop_lscls_1.area_um2`` and ``hop_lscmls_1.area_um2``, and DRC and LVS of both cells.
