@@ -303,12 +303,12 @@ With the current list, `make` prints the following:
 
 | Item | Value |
 |---|---|
-| Row width | 83 sites (39.84 um) |
-| Array size | 39.84 by 10.08 um |
-| Taps in each row | 3 |
-| Largest tap spacing | 30.72 um in the lower row, 35.52 um in the upper row |
+| Row width | 58 sites (27.84 um) |
+| Array size | 27.84 by 10.08 um |
+| Taps in each row | 2 |
+| Largest tap spacing | 26.40 um in both rows |
 
-The listed cells take 74 sites. Two taps 36 um apart hold 72 sites between them, so a third tap is placed in each row. The two rows hold their cells in opposite orders, so the third tap falls at a different place in each.
+The listed cells take 52 sites. Two taps 36 um apart hold 72 sites between them, so the taps at the two ends of each row are enough. A list of more than 72 sites gets a third tap in each row, which falls at a different place in each row, because the two rows hold their cells in opposite orders.
 
 signoff checks hop_array as a `[[cell]]` with `row = false`. DRC runs the kit's rules, latch-up rules included, over the whole array. LVS compares the body of every transistor, so a VDDL NWell that floats or is tied to the wrong supply fails, although the tap's own LVS has no device to see it. Two faults in `tests/faults/` damage the hop_tap subcell of the built array to prove this:
 

@@ -6,7 +6,7 @@ The kit's own row is 9 tracks tall. The hop row needs 12, because two NWells on 
 
 ![hop_lscls_1 drawn on the row template](template.png)
 
-The picture shows hop_lscls_1 with the sizes of `results/sizing.md`. It was made by `.venv/bin/python doc/plot_cell.py`, run from the repository root after `make`.
+The picture shows hop_lscls_1 as committed. It was made by `.venv/bin/python doc/plot_cell.py`, run from the repository root after `make`.
 
 ## Row and site
 
