@@ -381,10 +381,39 @@ def test_energy_matches_capacitance(runs, tmp_path, kind, part):
     folder = runs[ENERGY_VDDL]["chain"]
     header, levels, circuit = shifter_circuit(folder, kind)
     states = held_states(tmp_path, header, levels, circuit)
-    estimated = energy(tmp_path, header, levels, circuit, states)[part]
-    simulated = figure(read_figures(folder / "post.log"), f"{kind}_{part}")
-    print(f"{kind} {part} at VDDL {ENERGY_VDDL} V: chain {simulated:.2f} fJ, C V2 {estimated:.2f} fJ")
-    assert simulated == pytest.approx(estimated, rel=0.25)
+    estimates = energy(tmp_path, header, levels, circuit, states)
+    figures = read_figures(folder / "post.log")
+    simulated, total = figure(figures, f"{kind}_{part}"), figure(figures, f"{kind}_energy_fj")
+    print(f"{kind} {part} at VDDL {ENERGY_VDDL} V: chain {simulated:.2f} of {total:.2f} fJ, "
+          f"C V2 {estimates[part]:.2f} of {estimates['energy_fj']:.2f} fJ")
+    assert energy_agrees(simulated, total, estimates[part], estimates["energy_fj"])
+
+
+# A supply that C V2 gives under 1 % of the cycle's energy must stay under 1 % in the chain too, because
+# a relative error on a figure that small says nothing; neither shifter has a VDDL device any more.
+NEGLIGIBLE = 0.01
+ENERGY_TOLERANCE = 0.25
+
+
+def energy_agrees(simulated, simulated_total, estimated, estimated_total):
+    if estimated < NEGLIGIBLE * estimated_total:
+        return simulated < NEGLIGIBLE * simulated_total
+    return abs(simulated - estimated) <= ENERGY_TOLERANCE * abs(estimated)
+
+
+@pytest.mark.parametrize("simulated, simulated_total, estimated, estimated_total, agrees", [
+    (12.4, 20.0, 10.0, 20.0, True),
+    (12.6, 20.0, 10.0, 20.0, False),
+    (7.6, 20.0, 10.0, 20.0, True),
+    (7.4, 20.0, 10.0, 20.0, False),
+    (0.19, 20.0, 0.1, 20.0, True),
+    (0.21, 20.0, 0.1, 20.0, False),
+    (0.1, 20.0, 0.21, 20.0, False),
+], ids=["25 % high", "just past 25 % high", "25 % low", "just past 25 % low", "negligible in both",
+        "chain just past 1 %", "estimate just past 1 %"])
+def test_energy_comparison(simulated, simulated_total, estimated, estimated_total, agrees):
+    print(f"chain {simulated} of {simulated_total} fJ against C V2 {estimated} of {estimated_total} fJ")
+    assert energy_agrees(simulated, simulated_total, estimated, estimated_total) == agrees
 
 
 # Leakage against a DC operating point
