@@ -323,11 +323,12 @@ def test_hand_calculation_of_one_nmos(tmp_path):
 
     values = bench.read_operating_point((tmp_path / "split.log").read_text())
     drain = -values["i(vvdd)"]
-    hand = (values["v(vdd)"] - 0.0) * drain * 1e12
-    print(f"drain current {drain * 1e6:.3f} uA, so {hand:.6g} pW by hand and {result.devices['mn'][0]:.6g} pW split")
+    expected = (values["v(vdd)"] - 0.0) * drain * 1e12
+    print(f"drain current {drain * 1e6:.3f} uA, so V_DS times I_D is {expected:.6g} pW and the split gives "
+          f"{result.devices['mn'][0]:.6g} pW")
     assert drain > 1e-6
-    assert result.devices["mn"][0] == pytest.approx(hand, rel=0.01)
-    assert result.total_pw == pytest.approx(hand, rel=0.01)
+    assert result.devices["mn"][0] == pytest.approx(expected, rel=0.01)
+    assert result.total_pw == pytest.approx(expected, rel=0.01)
     assert abs(result.devices["mn"][1]) < 1e-3 * drain * 1e12
 
 

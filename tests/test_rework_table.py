@@ -74,9 +74,9 @@ def make_run(directory, point, chain=None, post=None, tree=ROOT):
     return folder
 
 
-# Peak and dip by hand
+# Peak and dip of the case chain
 
-def test_peak_and_dip_by_hand(tmp_path):
+def test_peak_and_dip_of_the_case_chain(tmp_path):
     print("reading the case chain, where CLS stage 3 reaches 1.26 V, CLS stage 5 dips to -0.03 V "
           "and CMLS stage 1 reaches 1.32 V, all at VDD 1.2 V")
     table = table_of(chain_text(), tmp_path)
