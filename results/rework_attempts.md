@@ -8,7 +8,7 @@ The row `cmls_leak` holds the CMLS's leakage to at most the CLS's, in each held 
 | 2 | 6ffeedb | one series pmos, qb's pull-up at the least width (mp1 and mp3 0.15 um) | 1.057 | slow, VDDL 0.65 V, A high | skew -303 ps at slow and VDDL 0.70 V, and over 50 ps at four more points; typical delay 377 ps |
 | 3 | 5039028 | one series pmos, mp1 0.40 and mp3 0.43 um (the committed cell) | 1.73 | slow, VDDL 0.70 V, A high | skew -75.7 ps at slow and VDDL 0.70 V; every delay, ratio and energy row met |
 
-With A low, the second and third attempts stay at or below the CLS except on cold silicon in the third (1.22). With A high, qb is low and the CMLS's qb pull-up leaks through mp1 and the series pmos mp3. The CLS's pull-up there is a 0.15/0.6 um pmos. On hot silicon a short pmos leaks about 390 pA per um of width against about 206 pA for one 0.6 um long, with gate at source and 1.08 V across it, and the series pmos hardly stacks, because its gate sits at VDDL, only 0.38 V below VDD. So even two pmos of the least width leak more than the CLS's single long one.
+With A low, the second attempt stays at 0.75 to 1.00 times the CLS at VDDL 0.65 and 0.70 V. The third, whose nmos are as wide as the CLS's, comes to 1.005 to 1.08 on typical and slow silicon and 1.22 on cold silicon, where the gate current of its conducting pmos adds. With A high, qb is low and the CMLS's qb pull-up leaks through mp1 and the series pmos mp3. The CLS's pull-up there is a 0.15/0.6 um pmos. On hot silicon a short pmos leaks about 390 pA per um of width against about 206 pA for one 0.6 um long, with gate at source and 1.08 V across it, and the series pmos hardly stacks, because its gate sits at VDDL, only 0.38 V below VDD. So even two pmos of the least width leak more than the CLS's single long one.
 
 ## How each figure was made
 
