@@ -395,7 +395,7 @@ Both shifters were redesigned after extraction showed the CMLS missing most of i
    * - S9
      - Extraction had added about 45 % to the schematic's delay before, so margins from the schematic alone would mislead.
      - medium
-     - The search runs on the schematic with the last extraction's wiring and diffusion, and its result was drawn, extracted and run in the chain. At typ and VDDL 0.65 V the search bench read 352 ps for the sizing that the extracted chain gives as 352 ps.
+     - The search runs on the schematic with the last extraction's wiring and diffusion, and its result was drawn, extracted and run in the chain. At typ and VDDL 0.65 V the search bench read 352 ps for the search's own sizing (mn1 and mn2 1.10 um), which the extracted chain gives as 352 ps, and it stays within 0.7 % of the chain at VDDL 0.65 V for the committed cells (``results/search_vs_chain.md``).
      - ``tests/test_stage.py`` against the fixture of the committed sizes and of e01930d.
    * - S10
      - The CLS's pull-ups were set for full swing on cold silicon at VDD 1.32 V without mismatch.
