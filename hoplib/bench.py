@@ -224,6 +224,21 @@ SHIFTER_FIGURES = ("rise_ps", "fall_ps", "delay_ps", "skew_signed_ps", "skew_ps"
                    "low_pct", "overshoot_pct", "energy_vdd_fj", "energy_vddl_fj", "energy_fj")
 
 
+def live_stages(table, kind, vddl):
+    """Return the stages of one chain up to the first whose input stopped switching after the settling time.
+
+    Stages after one whose X stopped switching see their input stop, and the stopped stage sets the swing.
+    """
+    time = table["time"]
+    moving = [number for number in range(1, CHAIN_STAGES + 1) if switching(time, table[f"v({kind}_a{number})"], vddl / 2)]
+    if 1 not in moving:
+        raise BenchError(f"the {kind} chain's first input does not switch after the settling time")
+    live = range(1, CHAIN_STAGES + 1)
+    if len(moving) < CHAIN_STAGES:
+        live = range(1, next(number for number in live if number not in moving))
+    return live
+
+
 def shifter_figures(table, kind):
     """Return the figures of one chain: delays, skew, swing, overshoot, energy and leakage."""
     time = table["time"]
@@ -232,13 +247,7 @@ def shifter_figures(table, kind):
     if time[-1] < CHAIN_SETTLE + PERIOD:
         raise BenchError(f"the simulation ends at {time[-1]:.3g} s, before one measured cycle")
 
-    # Stages after one whose X stopped switching see their input stop, and the stopped stage sets the swing
-    moving = [number for number in range(1, CHAIN_STAGES + 1) if switching(time, table[f"v({kind}_a{number})"], vddl / 2)]
-    if 1 not in moving:
-        raise BenchError(f"the {kind} chain's first input does not switch after the settling time")
-    live = range(1, CHAIN_STAGES + 1)
-    if len(moving) < CHAIN_STAGES:
-        live = range(1, next(number for number in live if number not in moving))
+    live = live_stages(table, kind, vddl)
     stopped = len(live) < CHAIN_STAGES
 
     # Delays from A to X, and from A to the next stage's A

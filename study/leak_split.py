@@ -7,13 +7,14 @@ import multiprocessing
 import subprocess
 import sys
 import time
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "study"))
 
+import size_shifters as sizing  # noqa: E402
 from hoplib import bench, spice  # noqa: E402
 from hoplib.errors import StickError  # noqa: E402
 from hoplib.extracted import ExtractedError, match_fingers  # noqa: E402
@@ -67,47 +68,22 @@ class Point:
 
 
 def read_limits(path, row=ROW):
-    """Return the corners of the specification that a row holds at, and the row's VDDL values."""
+    """Return the corners of the specification that a row holds at, with the row's VDD, and the row's VDDL values."""
     path = Path(path)
-    if not path.is_file():
-        raise SplitError(f"{path}: the specification is missing")
     try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise SplitError(f"{path}: {error}") from None
+        data = sizing.load_specification(path)
+        known = sizing.read_corners(data, path)
+        table = sizing.read_row(data.get("spec", []), row, ("chain.leak_ratio",), "max", path)
+        held = list(sizing.row_points(table, known, path))
+    except sizing.SpecificationError as error:
+        raise SplitError(str(error)) from None
+    corners = [Corner(name, known[name]["process"], known[name]["temp"], vdd) for name, vdd, _ in held]
 
-    # Read the corners
-    corners = []
-    for table in data.get("corner", []):
-        try:
-            corners.append(Corner(str(table["name"]), str(table["process"]), float(table["temp"]), float(table["vdd"])))
-        except (KeyError, TypeError, ValueError):
-            raise SplitError(f"{path}: corner {table.get('name', '')!r} has no name, process, temp or vdd that can be read") from None
-    if not corners:
-        raise SplitError(f"{path}: no [[corner]] tables")
-
-    # Read the row's VDDL values
-    rows = [table for table in data.get("spec", []) if table.get("name") == row]
-    if len(rows) != 1:
-        raise SplitError(f"{path}: holds row {row} {len(rows)} times")
-    at = rows[0].get("at", {})
-    others = sorted(set(at) - {"vddl"})
-    if others:
-        raise SplitError(f"{path}: row {row} is also set at {', '.join(others)}, which this study does not vary")
-    values = at.get("vddl")
-    values = values if isinstance(values, list) else [values]
-    if not values or not all(isinstance(value, (int, float)) and not isinstance(value, bool) and value > 0
-                             for value in values):
-        raise SplitError(f"{path}: row {row} has no list of positive at.vddl values")
-
-    # Keep the corners that the row names, where it names some
-    named = rows[0].get("corners")
-    if named is not None:
-        unknown = sorted(set(named) - {corner.name for corner in corners})
-        if unknown:
-            raise SplitError(f"{path}: row {row} names unknown corners {', '.join(unknown)}")
-        corners = [corner for corner in corners if corner.name in named]
-    return corners, [float(value) for value in values]
+    # Take one list of positive VDDL values for every corner
+    lists = {tuple(vddls) for _, _, vddls in held}
+    if len(lists) != 1 or not all(value > 0 for value in next(iter(lists))):
+        raise SplitError(f"{path}: row {row} has no one list of positive at.vddl values")
+    return corners, list(next(iter(lists)))
 
 
 def points(corners, vddls):

@@ -5,13 +5,14 @@ import csv
 import re
 import subprocess
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "study"))
 
+import size_shifters as sizing  # noqa: E402
 from hoplib import bench  # noqa: E402
 
 RUNS = ROOT / "build" / "runs"
@@ -73,22 +74,14 @@ POINTS = tuple(Point(corner, vddl) for corner in CORNERS for vddl in (0.65, 0.7)
 def corner_supplies(path=LIMITS):
     """Return {corner: VDD} from the specification's corners."""
     path = Path(path)
-    if not path.is_file():
-        raise TableError(f"{path}: the specification is missing")
     try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise TableError(f"{path}: {error}") from None
-    supplies = {}
-    for table in data.get("corner", []):
-        try:
-            supplies[str(table["name"])] = float(table["vdd"])
-        except (KeyError, TypeError, ValueError):
-            raise TableError(f"{path}: corner {table.get('name', '')!r} has no vdd that can be read") from None
-    missing = [corner for corner in CORNERS if corner not in supplies]
+        corners = sizing.read_corners(sizing.load_specification(path), path)
+    except sizing.SpecificationError as error:
+        raise TableError(str(error)) from None
+    missing = [corner for corner in CORNERS if corner not in corners]
     if missing:
         raise TableError(f"{path}: no corner {', '.join(missing)}")
-    return supplies
+    return {name: corner["vdd"] for name, corner in corners.items()}
 
 
 # Waveforms
@@ -103,14 +96,7 @@ def peak_and_dip(table, kind):
     vdd = bench.supply_level(table, f"v({kind}_vdd)", bench.CHAIN_SETTLE)
     vddl = bench.supply_level(table, f"v({kind}_vddl)", bench.CHAIN_SETTLE)
 
-    # Keep the stages before the first whose input stopped
-    live = []
-    for number in range(1, bench.CHAIN_STAGES + 1):
-        if not bench.switching(time, table[f"v({kind}_a{number})"], vddl / 2):
-            break
-        live.append(number)
-    if not live:
-        raise bench.BenchError(f"the {kind} chain's first input does not switch after the settling time")
+    live = bench.live_stages(table, kind, vddl)
 
     # Take the highest and lowest X over the window
     window = time >= bench.CHAIN_SETTLE

@@ -200,18 +200,24 @@ def corner_point(corners, key, gated=False):
     return Point(corner, corners[corner]["process"], corners[corner]["temp"], vdd, vddl, gated)
 
 
+def load_specification(path=LIMITS):
+    """Return the parsed locked specification, failing where it is missing or garbled."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpecificationError(f"{path}: the locked specification is missing")
+    try:
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise SpecificationError(f"{path}: {error}") from None
+
+
 def read_specification(path=LIMITS):
     """Read the points and the bounds of the sizing study from the locked specification.
 
     The ends of each swing row's VDDL list are gated points, and the points between them are printed.
     """
     path = Path(path)
-    if not path.is_file():
-        raise SpecificationError(f"{path}: the locked specification is missing")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise SpecificationError(f"{path}: {error}") from None
+    data = load_specification(path)
     corners = read_corners(data, path)
     rows = data.get("spec", [])
 

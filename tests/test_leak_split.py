@@ -241,15 +241,17 @@ def test_specification_gives_the_corners_and_the_row_vddl():
 
 
 @pytest.mark.parametrize("change, message", [
-    (None, "the specification is missing"),
-    (lambda text: text.replace('name = "cmls_leak"', 'name = "cmls_leakage"'), "holds row cmls_leak 0 times"),
+    (None, "the locked specification is missing"),
+    (lambda text: text.replace('name = "cmls_leak"', 'name = "cmls_leakage"'), r"expected one \[\[spec\]\] row cmls_leak, found 0"),
     (lambda text: text.replace("at = {vddl = [0.7, 1.2]}\n\n[[spec]]\nname = \"cmls_leak_stack\"",
-                               "at = {vddl = \"low\"}\n\n[[spec]]\nname = \"cmls_leak_stack\""), "no list of positive"),
-    (lambda text: text.replace("temp = -40", "temp = \"cold\""), "corner 'cold' has no name"),
+                               "at = {vddl = \"low\"}\n\n[[spec]]\nname = \"cmls_leak_stack\""), "row cmls_leak vddl is 'low', not a number"),
+    (lambda text: text.replace("at = {vddl = [0.7, 1.2]}\n\n[[spec]]\nname = \"cmls_leak_stack\"",
+                               "at = {vddl = [0.7, -1.2]}\n\n[[spec]]\nname = \"cmls_leak_stack\""), "no one list of positive"),
+    (lambda text: text.replace("temp = -40", "temp = \"cold\""), "corner cold temp is 'cold', not a number"),
     (lambda text: text.replace("name = \"cmls_leak\"\nfigure", "name = \"cmls_leak\"\ncorners = [\"nokit\"]\nfigure"),
-     "names unknown corners nokit"),
+     r"names unknown corners \['nokit'\]"),
     (lambda text: text.replace("kind = \"cells\"", "kind = \"cells"), "limits.toml"),
-], ids=["missing", "no row", "garbled vddl", "garbled corner", "unknown corner", "garbled file"])
+], ids=["missing", "no row", "garbled vddl", "negative vddl", "garbled corner", "unknown corner", "garbled file"])
 def test_bad_specification_fails(tmp_path, change, message):
     print(f"reading a specification that should fail with '{message}'")
     path = tmp_path / "hop.limits.toml"

@@ -235,11 +235,11 @@ def test_point_in_two_output_folders_fails(tmp_path):
 
 def test_missing_and_garbled_specification_fail(tmp_path):
     print("reading the corners of a missing and of a garbled limits file")
-    with pytest.raises(rework_table.TableError, match="the specification is missing"):
+    with pytest.raises(rework_table.TableError, match="the locked specification is missing"):
         rework_table.corner_supplies(tmp_path / "none.toml")
     garbled = tmp_path / "garbled.toml"
-    garbled.write_text('[[corner]]\nname = "typ"\nvdd = "high"\n')
-    with pytest.raises(rework_table.TableError, match="corner 'typ' has no vdd"):
+    garbled.write_text('[[corner]]\nname = "typ"\nprocess = "tt"\ntemp = 25\nvdd = "high"\nparams = {vddl = 0.7}\n')
+    with pytest.raises(rework_table.TableError, match="corner typ vdd is 'high', not a number"):
         rework_table.corner_supplies(garbled)
 
 
