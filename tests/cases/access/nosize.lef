@@ -1,0 +1,17 @@
+# Pin access case: a macro with no SIZE
+VERSION 5.8 ;
+MACRO hop_case
+  CLASS CORE ;
+  PIN A
+    DIRECTION INPUT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.64 2.4 0.8 2.8 ;
+    END
+  END A
+  OBS
+
+  END
+END hop_case
+
+END LIBRARY

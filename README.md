@@ -198,6 +198,12 @@ error: tests/cases/wrongnet.txt:5:6: contact VDD is neither drain (Y) nor source
 
 `hoplib/lef.py` writes the LEF abstract from the GDS and the netlist. Labelled metal becomes the pins, and all other metal becomes obstructions. It also writes the site LEF from the row template.
 
+A block's router reaches a Metal1 pin through a Via1 on a Metal2 track. When the pin lies under the cell's own Metal2, the router spends its detailed-routing iterations around it. `hoplib/access.py` reads a committed LEF and lists the Metal2 tracks (x = 0.24 + 0.48 k) on which a Via1 lands on a pin, with its Metal1 pad (0.29 by 0.21 um, either way round) M1.b from the cell's other Metal1 and half of M1.b inside the cell's sides, and with a Metal2 wire free to leave along the track to the top or the bottom of the cell, Mn.b from the cell's other Metal2. The input A of hop_clkbuf_8 is drawn for it, and `tests/test_access.py` requires two such tracks on its committed LEF. Run it on any pin as follows:
+
+```
+.venv/bin/python -m hoplib.access views/lef/hop_clkbuf_8.lef hop_clkbuf_8 A
+```
+
 ## Kit comparison
 
 `study/kit_compare.py` simulates each clock cell beside the kit's nearest cell: hop_clkbuf_8 beside sg13g2_buf_8, and hop_clkinvl_2 beside sg13g2_inv_2 (the same footprint and two fingers) and sg13g2_inv_1 (nearer in device width). Both cells of a pair are driven by the kit's sg13g2_buf_2 and loaded by the same capacitors, at the typical corner, 25 C, with VDD and VDDL at 1.2 V. For each cell and load the bench gives the delay of each output edge, their mean and difference, the output transitions, the energy per cycle with and without the load's C V², the input capacitance and the area, and the ratios of hop to kit.
@@ -337,7 +343,7 @@ signoff run signoff/hop.toml --only faults
 |---|---|
 | `tech/` | row template, rule values by the kit's rule names, layer numbers |
 | `cells/NAME/` | schematic and stick diagram of one cell, and the cell list of hop_array |
-| `hoplib/` | stick reader, layout generator, router, LEF writer, netlist reader and writer, cell and shifter schematics, abutment array, bench post script, the sizing search's chain stage and its annotation from an extracted netlist, the kit paths and run set-up that the studies share |
+| `hoplib/` | stick reader, layout generator, router, LEF writer and pin-access reader, netlist reader and writer, cell and shifter schematics, abutment array, bench post script, the sizing search's chain stage and its annotation from an extracted netlist, the kit paths and run set-up that the studies share |
 | `study/` | shifter sizing search, search bench against the extracted chain, kit comparison bench, leakage split by device, rework comparison, CMLS misses list, datasheet writer |
 | `views/` | committed SPICE and LEF views, each marked as generated with its generator's name |
 | `signoff/` | `hop.toml`, the locked `hop.limits.toml`, and `pending` |
