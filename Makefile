@@ -91,16 +91,14 @@ unit: $(VENV) $(VENV_HDL)
 signoff: all
 	$(SIGNOFF) run signoff/hop.toml
 
-# Each stage prints its own time
+# Each stage prints its own wall and CPU time; the CPU time counts every process that the stage waited for
+STAGE = /usr/bin/time -f "stage $(1): %e s wall, %U s user and %S s system CPU on $$(nproc) cores"
+
 test:
-	@start=$$(date +%s); status=0; $(MAKE) --no-print-directory environments || status=$$?; \
-	echo "stage environments: $$(( $$(date +%s) - start )) s"; exit $$status
-	@start=$$(date +%s); status=0; $(MAKE) --no-print-directory -j$$(nproc) all || status=$$?; \
-	echo "stage build: $$(( $$(date +%s) - start )) s"; exit $$status
-	@start=$$(date +%s); status=0; $(MAKE) --no-print-directory unit || status=$$?; \
-	echo "stage unit tests: $$(( $$(date +%s) - start )) s"; exit $$status
-	@start=$$(date +%s); status=0; $(SIGNOFF) run signoff/hop.toml || status=$$?; \
-	echo "stage signoff: $$(( $$(date +%s) - start )) s"; exit $$status
+	@$(call STAGE,environments) $(MAKE) --no-print-directory environments
+	@$(call STAGE,build) $(MAKE) --no-print-directory -j$$(nproc) all
+	@$(call STAGE,unit tests) $(MAKE) --no-print-directory unit
+	@$(call STAGE,signoff) $(SIGNOFF) run signoff/hop.toml
 
 clean:
 	rm -rf build

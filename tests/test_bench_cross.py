@@ -1,5 +1,6 @@
 # Chain and ring figures against second figures
 
+import os
 import re
 import subprocess
 import sys
@@ -28,6 +29,11 @@ VDD = 1.2
 VDDL_POINTS = (0.8, 1.2)
 RING_VDDL = 0.8
 ENERGY_VDDL = 1.2
+
+# The ring at typ and VDDL 0.8 V laps in under 10 ns, so 80 ns time the three laps after its close
+# that its figures need; the bench's own 250 ns serve its slowest corner.
+RING_STOP = "80n"
+RING_DECK = ROOT / "benches" / "ring.sp"
 
 # A channel joins two nets when it charges 10 fF in 1 ns, well inside a half period
 ON_SIEMENS = 1e-5
@@ -341,19 +347,42 @@ def check_run(folder):
         raise CrossError(f"{log}: {errors[0]}")
 
 
+def short_ring(chain_folder, folder, stop=RING_STOP, deck=RING_DECK):
+    """Run the ring bench, cut short at stop, with the header and cells of a chain run, and return its folder."""
+    header, _ = run_header(Path(chain_folder) / "run.sp")
+    body = Path(deck).read_text().splitlines()
+    ends = [index for index, line in enumerate(body) if re.fullmatch(r"tran \S+ \S+", line.strip())]
+    if len(ends) != 1:
+        raise CrossError(f"{deck}: expected one 'tran STEP STOP' line, found {len(ends)}")
+    step = body[ends[0]].split()[1]
+    body[ends[0]] = f"tran {step} {stop}"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "cells.spice").write_text((Path(chain_folder) / "cells.spice").read_text())
+    ngspice(folder, "run", "\n".join([*header, ".include cells.spice", *body[1:], ""]))
+
+    # Take the figures with the bench's own post script
+    environment = {**os.environ, "SIGNOFF_DIR": str(folder)}
+    done = subprocess.run([sys.executable, "-m", "hoplib.bench", "ring"], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+    (folder / "post.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise CrossError(f"{folder}: the ring's post script exited with {done.returncode}")
+    return folder
+
+
 @pytest.fixture(scope="module")
 def runs():
-    """Return {vddl: {bench: run folder}} after extracting the cells and running the chain and ring."""
+    """Return {vddl: {bench: run folder}} after extracting the cells, running the chain at both points
+    and the ring, cut short, at RING_VDDL."""
     signoff("extract", CONFIG, *SHIFTERS.values(), LOAD, "--out", str(RUNS / "extract"))
-    folders = {}
-    for vddl in VDDL_POINTS:
-        benches = ["chain", "ring"] if vddl == RING_VDDL else ["chain"]
-        out = RUNS / f"vddl_{vddl}"
-        signoff("sim", CONFIG, *benches, "--corner", CORNER, "--samples", "0", "--at", f"vdd={VDD}",
-                "--at", f"vddl={vddl}", "-j", "2", "--out", str(out))
-        folders[vddl] = {name: out / "spec" / name / f"{CORNER}_vdd_{VDD}_vddl_{vddl}" for name in benches}
-        for folder in folders[vddl].values():
-            check_run(folder)
+    out = RUNS / "chain"
+    signoff("sim", CONFIG, "chain", "--corner", CORNER, "--samples", "0", "--at", f"vdd={VDD}",
+            "--at", "vddl=" + ",".join(map(str, VDDL_POINTS)), "-j", "2", "--out", str(out))
+    folders = {vddl: {"chain": out / "spec" / "chain" / f"{CORNER}_vdd_{VDD}_vddl_{vddl}"} for vddl in VDDL_POINTS}
+    for bench in folders.values():
+        check_run(bench["chain"])
+    print(f"running the ring to {RING_STOP} at VDDL {RING_VDDL} V", flush=True)
+    folders[RING_VDDL]["ring"] = short_ring(folders[RING_VDDL]["chain"], RUNS / "ring")
     return folders
 
 
@@ -428,6 +457,15 @@ def test_leakage_matches_operating_point(runs, tmp_path, vddl, kind, state):
     simulated = figure(read_figures(folder / "post.log"), f"{kind}_leak_{state}_nw")
     print(f"{kind} leakage with A {state} at VDDL {vddl} V: chain {simulated:.4g} nW, operating point {held:.4g} nW")
     assert simulated == pytest.approx(held, rel=0.10)
+
+
+@pytest.mark.parametrize("deck, found", [("ring_no_tran.sp", 0), ("ring_two_tran.sp", 2)])
+def test_ring_deck_without_one_transient_fails(tmp_path, deck, found):
+    chain = tmp_path / "chain"
+    chain.mkdir()
+    (chain / "run.sp").write_text("* run at tt\n.param vdd=1.2\n.param vddl=0.8\n.include cells.spice\n")
+    with pytest.raises(CrossError, match=f"expected one 'tran STEP STOP' line, found {found}"):
+        short_ring(chain, tmp_path / "ring", deck=ROOT / "tests" / "cases" / deck)
 
 
 # Reading the runs and netlists

@@ -49,7 +49,7 @@ The project uses two virtual environments in the repository root, and `make` bui
 | `.venv` | klayout, numpy, psutil, pytest and matplotlib, from `requirements.txt` | layout generator, LEF writer, bench figures, datasheet, unit tests |
 | `.venv-hdl` | hdl21 and ihp-hdl21, from `requirements-hdl.txt` | cell schematics, shifter sizing study |
 
-`.ci/run` installs the apt packages it calls (make, patch and rsync) where they are missing, checks that the tools are on the PATH, runs `make test` and then prints the pending list.
+`.ci/run` installs the apt packages it calls (make, patch, rsync and time) where they are missing, checks that the tools are on the PATH, runs `make test` and then prints the pending list.
 
 Hdl21 7.0 and ihp-hdl21 7.0 install from the package registry and are used for every schematic. The jinja2 templates that were planned in case Hdl21 could not be installed are therefore not part of the project.
 
@@ -60,7 +60,7 @@ You build the library with `make` and test it with `make test`, both from the re
 | Command | What it does |
 |---|---|
 | `make` | writes the schematic netlists to `build/views/spice`, the layouts to `build/gds` and the LEF abstracts to `build/views/lef`, for the cells and the abutment array |
-| `make test` | builds the environments and the library, runs the unit tests (pytest) and then `signoff run signoff/hop.toml`, printing the time of each stage |
+| `make test` | builds the environments and the library, runs the unit tests (pytest) and then `signoff run signoff/hop.toml`, printing the wall and CPU time of each stage |
 | `make unit` | runs the unit tests only, naming each test as it runs |
 | `make environments` | builds `.venv` and `.venv-hdl` only |
 | `make signoff` | builds the library and runs `signoff run signoff/hop.toml` |
