@@ -354,4 +354,4 @@ signoff run signoff/hop.toml --only faults
 
 ## Run time
 
-`make test` prints the time of each of its stages (environments, build, unit tests and signoff) as it finishes, and `.ci/run` adds the total. The stage times of the last CI run are listed in results/runtime.md.
+`make test` prints the wall and CPU time of each of its stages (environments, build, unit tests and signoff) as it finishes, and `.ci/run` adds the total. The CPU time counts every process that the stage waited for, ngspice runs included. The plan's budget is counted in core-minutes on a machine with 2 cores, so run `taskset -c 0,1 make test` to see where a change stands against it. The stage times of the last measured runs, on 2 cores and on 8, are listed in results/runtime.md.

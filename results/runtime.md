@@ -1,5 +1,42 @@
 # Run time
 
+The plan's budget is counted in core-minutes on a machine with 2 cores, that is, a stage's wall time times 2. Every figure below names the commit and the command that made it.
+
+## On two cores
+
+Both commits were built and tested at the same time, each in its own clean clone with an empty HOME and pinned to two cores of the 8-core development machine, so that they shared the machine alike: 88e9c39 (before the changes of the issue "Repairs: sign-off run time on two cores") on cores 0 and 1, and 69eba27 on cores 2 and 3. Each stage ran as `taskset -c CORES /usr/bin/time make --no-print-directory environments`, then `make -j2 all`, `make unit` and `signoff run signoff/hop.toml` in the same way. The CPU time is user plus system time of every process that the stage waited for, ngspice runs included.
+
+| Stage | Budget (core-minutes) | 88e9c39 wall (s) | CPU (s) | Core-minutes | 69eba27 wall (s) | CPU (s) | Core-minutes |
+|---|---|---|---|---|---|---|---|
+| Environments | 4 | 78.0 | 76.5 | 2.6 | 75.6 | 74.2 | 2.5 |
+| Build | 4 | 17.0 | 33.3 | 0.6 | 16.7 | 32.6 | 0.6 |
+| Unit tests | 4 | 120.5 | 143.6 | 4.0 | 92.2 | 113.2 | 3.1 |
+| Sign-off | 60 | 883.4 | 1629.3 | 29.4 | 861.9 | 1613.4 | 28.7 |
+| Whole run | 120 | 1099 | | 36.6 | 1047 | | 34.9 |
+
+The two runs printed the same spec values at all 282 points (`spec/values.csv` of each run compared line for line), because no deck of the spec check was changed. Run alone on cores 0 and 1, while lighter work shared the other cores, 88e9c39 took 54 s for the environments, 12 s for the build, 100 s for the unit tests and 793 s for sign-off (26.4 core-minutes). `.ci/run` at 69eba27, run alone under `taskset -c 0,1` in a clean clone while an OpenROAD run used three other cores, printed 56 s, 13 s, 88 s and 902 s. The machine's own load moves these figures by about 15 %.
+
+### Sign-off
+
+The checks of a sign-off run overlap, so their times add up to more than its wall time. In the run of 69eba27 above:
+
+| Check | Wall (s) |
+|---|---|
+| spec | 756 |
+| faults | 105 |
+| logic | 65 |
+| abutment | 38 |
+| drc | 25 |
+| lvs, pex, lef and the rest | 11 |
+
+The spec check runs 88 chain runs (60 of them mismatch samples) and 15 ring runs. On one core, copies of single run folders took 7.3 to 8.6 s for a chain transient (slow at VDDL 0.5 V, cold at 0.65 V with and without a mismatch sample, typ at 0.65 V), 1.3 s for the chain's post script with its four leakage operating points (0.2 s each), and 24.8 s for the ring at cold and VDDL 0.65 V (`ngspice -b run.sp` and `python -m hoplib.bench chain` with the run folder's start-up file, timed with `/usr/bin/time` under `taskset -c 7`). That puts about 14 core-minutes in the chain runs and 6 in the rings. The faults check runs the CMLS chain again at its six points of `cmls_faster_low` with the series pmos removed, and LVS with the three layout faults.
+
+### Unit tests
+
+The bench cross-checks (`tests/test_bench_cross.py`) compare chain and ring figures with second calculations, so they simulate. Their runs took 51 s of the unit tests at 88e9c39, measured with `pytest --durations` on two cores. They now run both chain points in one `signoff sim` with two workers, and the ring, which only needs three laps after it closes, from the bench deck cut short at 80 ns with the header and extracted cells of the chain run at the same point. That setup takes 23 s. At typ and VDDL 0.8 V the ring cut short gives stage delays of 536.70 ps (CLS) and 279.44 ps (CMLS), against 537.11 ps and 279.64 ps from the bench's own 250 ns.
+
+## On eight cores
+
 The stage times below were printed by `.ci/run` on a clean clone of commit 81ccd19, run with an empty HOME on the 8-core development machine. The build drew every cell from its committed routes.
 
 | Stage | Time (s) |
@@ -10,7 +47,7 @@ The stage times below were printed by `.ci/run` on a clean clone of commit 81ccd
 | Sign-off (`signoff run signoff/hop.toml`) | 290 |
 | Whole `.ci/run`, with the apt check | 497 |
 
-In that sign-off run the spec check took 246 s on 8 workers for 88 chain runs (60 of them mismatch samples) and 15 ring runs, and the faults check 43 s. Each chain run's post script also runs four leakage operating points, one for each held copy. The reworked shifters have six and seven devices, against fifteen and seventeen before, and at 784457f the spec check had taken 656 s. The spec check's 246 s on 8 workers bound the benches' use at 33 core-minutes. Whether the whole sign-off stays within the plan's 60 minutes on 2 cores has not been run.
+## Studies and routing
 
 The search bench of the sizing study (`hoplib/stage.py`, one chain stage) takes about 3 s a run on one core. `make search-fixture` took about 2 minutes on 4 workers, and `make search-table` 1.7 minutes on 5 workers, as `results/search_vs_chain.md` records.
 
