@@ -57,6 +57,8 @@ def read_macro(path, cell):
             if left >= right or bottom >= top:
                 raise AccessError(f"{where}: the rectangle '{line}' is empty")
             layer.append((left, bottom, right, top))
+        elif words[0] in ("POLYGON", "PATH", "VIA"):
+            raise AccessError(f"{where}: only RECT shapes are read, not '{line}'")
         elif words[0] == "END" and len(words) == 2 and words[1] in macro["pins"]:
             owner, layer = None, None
         elif words[0] == "END" and len(words) == 1:

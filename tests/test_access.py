@@ -65,6 +65,7 @@ def test_lowest_landing_in_either_order(name):
     ("empty_rect", "is empty"),
     ("nosize", "has no SIZE"),
     ("noend", "has no END line"),
+    ("polygon", "only RECT shapes are read"),
 ])
 def test_bad_lef_fails(name, message):
     with pytest.raises(access.AccessError, match=message):
