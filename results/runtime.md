@@ -37,15 +37,17 @@ The bench cross-checks (`tests/test_bench_cross.py`) compare chain and ring figu
 
 ## On eight cores
 
-The stage times below were printed by `.ci/run` on a clean clone of commit 81ccd19, run with an empty HOME on the 8-core development machine. The build drew every cell from its committed routes.
+The stage times below were printed by `.ci/run` on a clean clone of commit 5f089f9, run with an empty HOME and CI=true on the 8-core development machine. The build drew every cell from its committed routes.
 
-| Stage | Time (s) |
-|---|---|
-| Environments (`make environments`: `.venv` and `.venv-hdl` from the package registry) | 71 |
-| Build (`make -j8 all`: netlists, layouts, LEF, the abutment array) | 5 |
-| Unit tests (`make unit`, 565 tests, with the bench cross-checks' three `signoff sim` runs and the search bench's runs against its fixture) | 131 |
-| Sign-off (`signoff run signoff/hop.toml`) | 290 |
-| Whole `.ci/run`, with the apt check | 497 |
+| Stage | Wall (s) | CPU (s) |
+|---|---|---|
+| Environments (`make environments`: `.venv` and `.venv-hdl` from the package registry) | 71.5 | 70.0 |
+| Build (`make -j8 all`: netlists, layouts, LEF, the abutment array) | 5.2 | 34.9 |
+| Unit tests (`make unit`, 591 tests) | 97.8 | 141.8 |
+| Sign-off (`signoff run signoff/hop.toml`, spec 306 s and faults 44 s of it) | 351.2 | 2383.1 |
+| Whole `.ci/run`, with the apt check | 526 | |
+
+Note that sign-off took 40 minutes of CPU on eight cores against 27 on two. The eight cores of the development machine are virtual, and a run that fills them all gets less work from each.
 
 ## Studies and routing
 
