@@ -191,7 +191,7 @@ After the shifter study, a post-layout chain kept outside the project showed tha
      - A pin-access test over every LEF would fail pins that route clean, such as the tie cells' single Metal1 strips.
      - medium
      - Only ``hop_clkbuf_8``'s A, the one pin that cost the router extra iterations, is redrawn and tested, and the routed block reports its iterations and any violation beside a pin. A now lies across the Metal2 tracks at 0.24 and 0.72 um, and the first stage's output joins its drains on Metal1 above and below it, so the cell has no Metal2 left of x = 2.25 um.
-     - ``tests/test_access.py`` on the committed LEF, which gives Via1 landings on both tracks and none on the LEF before the redraw. In an OpenROAD probe block run outside the repository (96 instances of every row cell, ``tapcell -distance 18`` with ``hop_tap`` as endcap), detailed routing took 32 s at 60 % and 41 s at 70 % utilisation against 358 s and 349 s with the old LEF, with no violation beside an A pin after the first iteration. The routed test block's own report comes with the issue "Routed test block with every release 1 cell".
+     - ``tests/test_access.py`` on the committed LEF, which gives Via1 landings on both tracks and none on the LEF before the redraw. In an OpenROAD probe block run outside the repository (96 instances of every row cell, ``tapcell -distance 18`` with ``hop_tap`` as endcap), detailed routing took 32 s at 60 % and 41 s at 70 % utilisation against 358 s and 349 s with the old LEF, with no violation beside an A pin after the second iteration. The routed test block's own report comes with the issue "Routed test block with every release 1 cell".
    * - R28
      - "No worse on the rows it was meant to improve" kept a resize aimed at cold delay that stopped cold mismatch samples. At cold 0.50 to 0.60 V a held copy may rest in the wrong state, and its leakage is then no figure of the cell.
      - high
