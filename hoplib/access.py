@@ -23,9 +23,9 @@ def read_macro(path, cell):
     """Size, pins and obstructions of one MACRO: {"size": (w, h), "pins": {pin: {layer: [rects]}}, "obstructions": {layer: [rects]}}."""
     path = Path(path)
     if not path.is_file():
-        raise AccessError(f"{path} is missing")
+        raise AccessError(f"{path}: LEF of {cell} is missing")
     macro, owner, layer = None, None, None
-    for number, raw in enumerate(path.read_text().splitlines(), 1):
+    for number, raw in enumerate(path.read_text(errors="replace").splitlines(), 1):
         line = raw.split("#", 1)[0].strip()
         words = line.split()
         if not words:
@@ -41,7 +41,7 @@ def read_macro(path, cell):
         if words[0] == "SIZE":
             found = re.fullmatch(r"SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", line)
             if not found:
-                raise AccessError(f"{where}: cannot read '{line}'")
+                raise AccessError(f"{where}: cannot read the SIZE of {cell} from '{line}'")
             macro["size"] = (float(found[1]), float(found[2]))
         elif words[0] == "PIN":
             owner = macro["pins"].setdefault(words[1], {})

@@ -14,7 +14,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from hoplib import spice  # noqa: E402
+from hoplib import access, spice  # noqa: E402
 from hoplib.kit import KIT, MODELS, commit, spiceinit  # noqa: E402
 from hoplib.errors import StickError  # noqa: E402
 
@@ -182,28 +182,13 @@ def devices(path, cell):
 
 def lef_area(path, cell):
     """Return (width, height, area) of a macro's SIZE in a LEF file, in um and um2."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path}: LEF of {cell} is missing")
-    inside = False
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        words = line.split()
-        if words[:2] == ["MACRO", cell]:
-            inside = True
-        elif inside and words[:2] == ["END", cell]:
-            break
-        elif inside and words[:1] == ["SIZE"]:
-            match = re.fullmatch(r"SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", line.strip())
-            try:
-                width, height = float(match.group(1)), float(match.group(2))
-            except (AttributeError, ValueError):
-                raise BenchError(f"{path}:{number}: cannot read the SIZE of {cell} from '{line.strip()}'") from None
-            if not (width > 0 and height > 0 and math.isfinite(width * height)):
-                raise BenchError(f"{path}:{number}: SIZE of {cell} is not positive")
-            return width, height, width * height
-    if not inside:
-        raise BenchError(f"{path} holds no MACRO {cell}")
-    raise BenchError(f"{path}: MACRO {cell} has no SIZE")
+    try:
+        width, height = access.read_macro(path, cell)["size"]
+    except access.AccessError as error:
+        raise BenchError(str(error)) from None
+    if not (width > 0 and height > 0 and math.isfinite(width * height)):
+        raise BenchError(f"{path}: SIZE of {cell} is not positive")
+    return width, height, width * height
 
 
 def area_of(netlist, views):

@@ -73,7 +73,7 @@ def test_bad_lef_fails(name, message):
 
 
 def test_missing_lef_fails():
-    with pytest.raises(access.AccessError, match="is missing"):
+    with pytest.raises(access.AccessError, match="LEF of hop_case is missing"):
         found("absent")
 
 
