@@ -9,6 +9,7 @@ export PDK_ROOT ?= /opt/pdk
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
 CELLS := hop_tap hop_fill_1 hop_fill_2 hop_fill_4 hop_tiehi hop_tielo hop_lscls_1 hop_lscmls_1 hop_clkinvl_2 hop_clkbuf_8
+CORNERS := typ slow cold
 KIND_hop_tap := tap
 KIND_hop_fill_1 := fill
 KIND_hop_fill_2 := fill
@@ -22,13 +23,20 @@ GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/views/lef/%.lef) build/views/lef/hop_site.lef
 ARRAY := build/gds/hop_array.gds build/views/spice/hop_array.spice build/views/lef/hop_array.lef
 GENERATOR := $(filter-out hoplib/array.py,$(wildcard hoplib/*.py tech/*.py))
+LIB := $(CORNERS:%=build/views/lib/hop_%.lib)
+VERILOG := $(CELLS:%=build/views/verilog/%.v)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 VENV := .venv/installed.txt
 VENV_HDL := .venv-hdl/installed.txt
 
-.PHONY: all environments routes views test unit signoff search-fixture search-table clean
+.PHONY: all layout lib environments routes views test unit signoff search-fixture search-table clean
 .DELETE_ON_ERROR:
 
-all: $(SPICE) $(GDS) $(LEF) $(ARRAY)
+all: layout lib
+
+layout: $(SPICE) $(GDS) $(LEF) $(ARRAY)
+
+lib: $(LIB) $(VERILOG)
 
 environments: $(VENV) $(VENV_HDL)
 
@@ -67,22 +75,37 @@ build/views/lef/hop_site.lef: hoplib/lef.py tech/template.py $(VENV)
 	@mkdir -p $(@D)
 	$(PYTHON) -m hoplib.lef --site $@
 
+# Extracted netlists, which characterisation simulates as signoff does
+$(EXTRACTED) &: $(GDS) $(SPICE)
+	$(SIGNOFF) extract signoff/hop.toml $(CELLS)
+
+# Liberty at every corner, from one characterisation run over a pool of every core
+$(LIB) &: $(EXTRACTED) $(CELLS:%=cells/%/liberty.toml) $(CELLS:%=build/views/lef/%.lef) hoplib/characterise.py hoplib/liberty.py hoplib/bench.py signoff/hop.limits.toml $(VENV)
+	@mkdir -p build/views/lib
+	$(PYTHON) -m hoplib.characterise $(CELLS)
+
+# Verilog models with delays from the Liberty
+$(VERILOG) &: $(LIB) $(CELLS:%=cells/%/function.v) hoplib/verilog.py $(VENV)
+	$(PYTHON) -m hoplib.verilog $(CELLS)
+
 # Copy the routes just used over the committed ones
-routes: all
+routes: layout
 	for cell in $(CELLS); do cp build/routes/$$cell.txt cells/$$cell/routes.txt; done
 
 # Copy the built views over the committed ones
 views: all
-	mkdir -p views/spice views/lef
+	mkdir -p views/spice views/lef views/lib views/verilog
 	cp build/views/spice/*.spice views/spice/
 	cp build/views/lef/*.lef views/lef/
+	cp build/views/lib/*.lib views/lib/
+	cp build/views/verilog/*.v views/verilog/
 
 # Extracted chain figures that tests/test_stage.py holds the search bench to
-search-fixture: all
+search-fixture: layout
 	$(PYTHON) study/search_vs_chain.py --fixture
 
 # Search bench beside the extracted chain at the gated points
-search-table: all
+search-table: layout
 	$(PYTHON) study/search_vs_chain.py
 
 unit: $(VENV) $(VENV_HDL)
@@ -96,7 +119,8 @@ STAGE = /usr/bin/time -f "stage $(1): %e s wall, %U s user and %S s system CPU o
 
 test:
 	@$(call STAGE,environments) $(MAKE) --no-print-directory environments
-	@$(call STAGE,build) $(MAKE) --no-print-directory -j$$(nproc) all
+	@$(call STAGE,build) $(MAKE) --no-print-directory -j$$(nproc) layout
+	@$(call STAGE,characterisation) $(MAKE) --no-print-directory lib
 	@$(call STAGE,unit tests) $(MAKE) --no-print-directory unit
 	@$(call STAGE,signoff) $(SIGNOFF) run signoff/hop.toml
 

@@ -20,6 +20,8 @@ from hoplib import bench, spice, stage  # noqa: E402
 from hoplib.bench import BenchError  # noqa: E402
 from hoplib.extracted import ExtractedError, annotate, annotation  # noqa: E402
 from hoplib.kit import MODELS, commit, spiceinit  # noqa: E402
+from hoplib import specification  # noqa: E402
+from hoplib.specification import SpecificationError, load_specification, read_corners  # noqa: E402
 
 RUNS = ROOT / "build" / "runs" / "sizing"
 EXTRACTED = ROOT / "build" / "extracted"
@@ -41,14 +43,9 @@ SKEW_FIGURE = "chain.cmls_skew_ps"
 DELAY_RATIO_ROW = "cmls_faster_low"
 ENERGY_RATIO_ROW = "cmls_energy_low"
 LEAK_ROW = "cmls_leak"
-PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 
 
 class SimulationError(RuntimeError):
-    pass
-
-
-class SpecificationError(ValueError):
     pass
 
 
@@ -110,46 +107,6 @@ class Specification:
 
 # Reading the locked specification
 
-def _number(value, where):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise SpecificationError(f"{where} is {value!r}, not a number")
-    return float(value)
-
-
-def _values(value, where):
-    values = value if isinstance(value, list) else [value]
-    if not values:
-        raise SpecificationError(f"{where} is empty")
-    return [_number(item, where) for item in values]
-
-
-def read_corners(data, path):
-    corners = {}
-    for index, corner in enumerate(data.get("corner", [])):
-        name = corner.get("name")
-        if not isinstance(name, str):
-            raise SpecificationError(f"{path}: corner {index + 1} has no name")
-        where = f"{path}: corner {name}"
-        process = corner.get("process")
-        if process not in PROCESSES:
-            raise SpecificationError(f"{where}: process {process!r} is not one of {', '.join(PROCESSES)}")
-        params = corner.get("params", {})
-        if "vddl" not in params:
-            raise SpecificationError(f"{where} has no vddl parameter")
-        for key in ("temp", "vdd"):
-            if key not in corner:
-                raise SpecificationError(f"{where} has no {key}")
-        corners[name] = {
-            "process": process,
-            "temp": _number(corner["temp"], f"{where} temp"),
-            "vdd": _number(corner["vdd"], f"{where} vdd"),
-            "vddl": _number(params["vddl"], f"{where} vddl"),
-        }
-    if not corners:
-        raise SpecificationError(f"{path} has no [[corner]]")
-    return corners
-
-
 def read_row(rows, name, figures, bound, path):
     """Return a spec row by name, checked for its figure and a numeric bound."""
     found = [row for row in rows if row.get("name") == name]
@@ -160,7 +117,7 @@ def read_row(rows, name, figures, bound, path):
         raise SpecificationError(f"{path}: row {name} has figure {row.get('figure')!r}, expected {' or '.join(figures)}")
     if bound not in row:
         raise SpecificationError(f"{path}: row {name} has no {bound}")
-    _number(row[bound], f"{path}: row {name} {bound}")
+    specification.number(row[bound], f"{path}: row {name} {bound}")
     return row
 
 
@@ -176,8 +133,8 @@ def row_points(row, corners, path):
         raise SpecificationError(f"{where} names unknown corners {unknown}")
     for name in names:
         corner = corners[name]
-        vdd = _number(at["vdd"], f"{where} vdd") if "vdd" in at else corner["vdd"]
-        vddls = _values(at["vddl"], f"{where} vddl") if "vddl" in at else [corner["vddl"]]
+        vdd = specification.number(at["vdd"], f"{where} vdd") if "vdd" in at else corner["vdd"]
+        vddls = specification.numbers(at["vddl"], f"{where} vddl") if "vddl" in at else [corner["vddl"]]
         yield name, vdd, vddls
 
 
@@ -198,17 +155,6 @@ def row_bounds(rows, names, figures, corners, path, bound="max"):
 def corner_point(corners, key, gated=False):
     corner, vdd, vddl = key
     return Point(corner, corners[corner]["process"], corners[corner]["temp"], vdd, vddl, gated)
-
-
-def load_specification(path=LIMITS):
-    """Return the parsed locked specification, failing where it is missing or garbled."""
-    path = Path(path)
-    if not path.is_file():
-        raise SpecificationError(f"{path}: the locked specification is missing")
-    try:
-        return tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise SpecificationError(f"{path}: {error}") from None
 
 
 def read_specification(path=LIMITS):
