@@ -58,6 +58,7 @@ class Pin:
     supply: str
     function: str = ""
     max_capacitance_ff: float = 0.0
+    also_held_at: str = ""
 
 
 @dataclass
@@ -119,7 +120,10 @@ def read_description(name, cells=ROOT / "cells", schematics=ROOT / "views" / "sp
         function = entry.get("function", "")
         if direction == "output" and not function:
             raise CharacteriseError(f"{path}: output {port} has no function")
-        pins[port] = Pin(port, direction, supply, function, float(entry.get("max_capacitance_ff", 0.0)))
+        also = entry.get("also_held_at", "")
+        if also and (direction != "input" or also not in SUPPLIES or also == supply):
+            raise CharacteriseError(f"{path}: pin {port} cannot also be held at {also!r}")
+        pins[port] = Pin(port, direction, supply, function, float(entry.get("max_capacitance_ff", 0.0)), also)
     extra = set(described) - set(signals)
     if extra:
         raise CharacteriseError(f"{path}: pins {', '.join(sorted(extra))} are not signal ports of the schematic")
@@ -281,13 +285,16 @@ def table_deck(cell, corner, slew, netlist):
     return "\n".join(lines), columns
 
 
-def held_deck(cell, corner, state, netlist):
-    """Return the operating-point deck of one copy held with its input at state (None for a cell with no input)."""
+def held_deck(cell, corner, state, netlist, supply=None):
+    """Return the operating-point deck of one copy held with its input at state (None for a cell with no input).
+
+    supply names the rail that a high input is held at, where it is not the input's own.
+    """
     lines = header(f"{cell.name} held{'' if state is None else f' with input at {state}'}", corner, netlist)
     inputs = {}
     if state is not None:
         pin = cell.inputs[0]
-        inputs[pin.name] = f"{state * corner.supply(pin.supply):g}"
+        inputs[pin.name] = f"{state * corner.supply(supply or pin.supply):g}"
     lines += copy_lines(cell, 0, inputs, {name: corner.supply(name) for name in SUPPLIES})
     lines.append(nodeset(held_nodes(cell, corner, state, 0)))
     lines += [".control", "op", f"print {' '.join(printed_names(cell, state))}", "quit", ".endc", ".end", ""]
@@ -369,8 +376,8 @@ def held_power(cell, corner, state, log):
 
 
 def held_task(task):
-    cell, corner, state, netlist, folder = task
-    log = run_deck(folder, "held", held_deck(cell, corner, state, netlist))
+    cell, corner, state, netlist, folder, supply = task
+    log = run_deck(folder, "held", held_deck(cell, corner, state, netlist, supply))
     try:
         return held_power(cell, corner, state, log)
     except CharacteriseError as error:
@@ -390,14 +397,14 @@ def table_task(task):
 
 # Measurements
 
-def edge_time(time, values, level_value, rising, after, before):
-    """Return the first crossing of level_value in one direction within (after, before]."""
+def edge_time(time, values, level_value, rising, after, before, last=False):
+    """Return the first, or the last, crossing of level_value in one direction within (after, before]."""
     found = crossings(time, values, level_value, rising)
     found = found[(found > after) & (found <= before)]
     if not len(found):
         raise CharacteriseError(f"no {'rising' if rising else 'falling'} crossing of {level_value:.4g} V "
                                 f"between {after * 1e9:.4g} and {before * 1e9:.4g} ns")
-    return float(found[0])
+    return float(found[-1] if last else found[0])
 
 
 def integral(time, values, start, stop):
@@ -410,12 +417,13 @@ def integral(time, values, start, stop):
 def edge_figures(time, a, x, supplies_power, a_current, *, start, stop, a_high, x_high, input_rising,
                  output_rising, leakage, load):
     """Return delay, slew, energy and input charge of one edge of one copy within [start, stop]."""
+    # Time the output's last crossing of each level, so that a glitch before the edge is not taken for it
     a_cross = edge_time(time, a, a_high / 2, input_rising, start - 1e-15, stop)
-    x_cross = edge_time(time, x, x_high / 2, output_rising, start - 1e-15, stop)
+    x_cross = edge_time(time, x, x_high / 2, output_rising, start - 1e-15, stop, last=True)
     low, high = SLEW_LOW * x_high, SLEW_HIGH * x_high
     first, second = (low, high) if output_rising else (high, low)
-    t_first = edge_time(time, x, first, output_rising, start - 1e-15, stop)
-    t_second = edge_time(time, x, second, output_rising, t_first, stop)
+    t_first = edge_time(time, x, first, output_rising, start - 1e-15, stop, last=True)
+    t_second = edge_time(time, x, second, output_rising, t_first, stop, last=True)
 
     # The output must have settled by the end of the window
     final = float(np.interp(stop, time, x))
@@ -490,7 +498,8 @@ def characterise(cells, corners, extracted=EXTRACTED, runs=RUNS, workers=None, r
     active = [cell for cell in cells if cell.inputs or cell.outputs]
     netlists = {cell.name: netlist_path(cell, extracted) for cell in active}
     workers = workers or os.cpu_count() or 1
-    results = {corner.name: {cell.name: {"leakage": {}, "tables": {}} for cell in cells} for corner in corners}
+    results = {corner.name: {cell.name: {"leakage": {}, "leakage_high_at": {}, "tables": {}} for cell in cells}
+               for corner in corners}
     runs = Path(runs)
     count = 0
     started = time.monotonic()
@@ -502,11 +511,18 @@ def characterise(cells, corners, extracted=EXTRACTED, runs=RUNS, workers=None, r
             for cell in active:
                 for state in states(cell):
                     folder = runs / corner.name / cell.name / f"held_{'none' if state is None else state}"
-                    tasks.append((cell, corner, state, netlists[cell.name], folder))
-                    keys.append((corner.name, cell.name, state))
+                    tasks.append((cell, corner, state, netlists[cell.name], folder, None))
+                    keys.append((corner.name, cell.name, "leakage", state))
+
+                # An input that another domain may drive is also held high at that rail
+                also = cell.inputs[0].also_held_at if cell.inputs else ""
+                if also:
+                    folder = runs / corner.name / cell.name / f"held_1_at_{also}"
+                    tasks.append((cell, corner, 1, netlists[cell.name], folder, also))
+                    keys.append((corner.name, cell.name, "leakage_high_at", also))
         report(f"characterise: {len(tasks)} operating points on {workers} workers")
         for key, power in zip(keys, pool.map(held_task, tasks)):
-            results[key[0]][key[1]]["leakage"][key[2]] = power
+            results[key[0]][key[1]][key[2]][key[3]] = power
         count += len(tasks)
 
         # One transient per slew carries every load and both edges
