@@ -56,7 +56,7 @@ The plan was reviewed by reviewers who had no part in it and got only the requir
      - The planned stages took about 184 minutes on 2 cores, and eight ngspice runs with default threading took 39.4 s against 4.2 s with one thread each.
      - high
      - The budget is counted in core-minutes against 120, every deck sets one thread, one transient per input slew carries a copy of the cell for each load, and setup and hold searches start from the neighbouring grid point.
-     - Every deck and signoff's ``[spice] init`` in ``signoff/hop.toml`` set ``num_threads=1``. ``make test`` prints each stage's time, and ``results/runtime.md`` records them.
+     - Every deck and signoff's ``[spice] init`` in ``signoff/hop.toml`` set ``num_threads=1``. ``make test`` prints each stage's time, and ``results/runtime.md`` records them. The characteriser runs one transient for each input slew with a copy for each load and input edge, 84 transients and 33 operating points for the release 1 cells at three corners, and prints their count and time.
    * - R10
      - Sweeping the block's rate upward in 5 % steps took 34 to 48 simulations a point, about 2 core-hours in all.
      - high on 2 cores
@@ -370,8 +370,8 @@ Both shifters were redesigned after extraction showed the CMLS missing most of i
    * - S4
      - A carries q's discharge current, so a weaker driver than hop_clkinvl_2, or an ideal source in characterisation, changes the fall of q and the swing on cold silicon at VDD 1.32 V.
      - medium
-     - The README asks for a driver at least as strong as hop_clkinvl_2. The characterisation issue must drive A from a real cell and give A a pin model that carries current.
-     - The chain and ring benches, which drive A from hop_clkinvl_2, and the issue "Characterisation".
+     - The README asks for a driver at least as strong as hop_clkinvl_2. The Liberty gives A a rise and a fall capacitance, each the charge that A's source moves on that edge over its swing, so A's fall capacitance holds q's discharge (15.7 fF against 6.0 fF rising for the CMLS at cold). The tables take a straight ramp on A, as signoff's arcs check does.
+     - The chain and ring benches, which drive A from hop_clkinvl_2, signoff's arcs check, which compares the pin capacitance with the charge over swing of each input edge, and ``tests/test_views_timing.py`` (``test_shifter_input_charge_counts_the_discharge_of_q``).
    * - S5
      - With VDDL above VDD and A high, mn2 conducts from A into q, so current flows from VDDL into VDD.
      - medium

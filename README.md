@@ -46,7 +46,7 @@ The project uses two virtual environments in the repository root, and `make` bui
 
 | Environment | Packages | Used by |
 |---|---|---|
-| `.venv` | klayout, numpy, psutil, pytest and matplotlib, from `requirements.txt` | layout generator, LEF writer, bench figures, datasheet, unit tests |
+| `.venv` | klayout, numpy, psutil, pytest, matplotlib and liberty-parser, from `requirements.txt` | layout generator, LEF writer, characteriser, Verilog writer, bench figures, datasheet, unit tests |
 | `.venv-hdl` | hdl21 and ihp-hdl21, from `requirements-hdl.txt` | cell schematics, shifter sizing study |
 
 `.ci/run` installs the apt packages it calls (make, patch, rsync and time) where they are missing, checks that the tools are on the PATH, runs `make test` and then prints the pending list.
@@ -59,24 +59,26 @@ You build the library with `make` and test it with `make test`, both from the re
 
 | Command | What it does |
 |---|---|
-| `make` | writes the schematic netlists to `build/views/spice`, the layouts to `build/gds` and the LEF abstracts to `build/views/lef`, for the cells and the abutment array |
+| `make` | runs `make layout` and then `make lib` |
+| `make layout` | writes the schematic netlists to `build/views/spice`, the layouts to `build/gds` and the LEF abstracts to `build/views/lef`, for the cells and the abutment array |
+| `make lib` | extracts the cells to `build/extracted`, characterises them into `build/views/lib/hop_CORNER.lib` and writes the Verilog models to `build/views/verilog` |
 | `make test` | builds the environments and the library, runs the unit tests (pytest) and then `signoff run signoff/hop.toml`, printing the wall and CPU time of each stage |
 | `make unit` | runs the unit tests only, naming each test as it runs |
 | `make environments` | builds `.venv` and `.venv-hdl` only |
 | `make signoff` | builds the library and runs `signoff run signoff/hop.toml` |
-| `make views` | builds the library and copies the built SPICE and LEF views over the committed ones in `views/` |
+| `make views` | builds the library and copies the built SPICE, LEF, Liberty and Verilog views over the committed ones in `views/` |
 | `make routes` | builds the library and copies the routes just used over the committed ones in `cells/NAME/routes.txt` |
 | `make search-table` | sets the sizing study's bench beside the extracted chain at the gated points (`results/search_vs_chain.md`) |
 | `make search-fixture` | writes the extracted chain figures that `tests/test_stage.py` holds the sizing study's bench to |
 | `make clean` | removes `build/` |
 
-The views in `views/` are committed, and signoff's rebuilt check compares them with the ones just built. Run `make views` after a change to a schematic, a stick diagram or the generator, and commit the result.
+The views in `views/` are committed, and signoff's rebuilt check compares them with the ones just built, Liberty figures within 1 % or 0.5 ps. Run `make views` after a change to a schematic, a stick diagram, the generator or the characteriser, and commit the result.
 
 ## Sign-off
 
 The project needs the machine's sign-off command, `signoff`, which is not part of this repository. `make test` runs `signoff run signoff/hop.toml`, and the report lands in `build/signoff/hop/report.json`. The last line of the run is the verdict, and only SIGNOFF PASS means that the library is signed off. SIGNOFF OPEN means that every failure stands on the pending list, `signoff/pending`, with its reason. Both exit with 0, and SIGNOFF FAIL or SIGNOFF ERROR fails `make test`. CI prints that list at the end of every run, and no release is cut while it holds a row.
 
-`signoff/hop.toml` lists the cells, paths, benches and faults, and it includes the locked specification `signoff/hop.limits.toml`. Its logic check simulates every cell that has an output at the typ, slow and cold corners and holds it to `cells/NAME/function.v`. The shifters' input A and the input A of hop_clkinvl_2 are driven between 0 and VDDL there, and the output Y of hop_clkinvl_2 is judged against VDDL, not VDD (the `levels` of each `[[cell]]`). hop_clkbuf_8 is extracted with wire resistance (`parasitics = "rc"`), so that its balanced edges are judged with its wiring. The locked file is copied from the shared lock with the command below, run from the repository root, and it is never edited. signoff's lock check compares the copy with the lock on every run.
+`signoff/hop.toml` lists the cells, paths, benches and faults, and it includes the locked specification `signoff/hop.limits.toml`. Each `[[corner]]` of `signoff/hop.toml` names that corner's Liberty, which the liberty check reads with OpenSTA and Yosys and the arcs check simulates again. The logic check simulates every cell that has an output at the typ, slow and cold corners and holds it to its Verilog model in `views/verilog`. The shifters' input A and the input A of hop_clkinvl_2 are driven between 0 and VDDL there, and the output Y of hop_clkinvl_2 is judged against VDDL, not VDD (the `levels` of each `[[cell]]`). hop_clkbuf_8 is extracted with wire resistance (`parasitics = "rc"`), so that its balanced edges are judged with its wiring. The locked file is copied from the shared lock with the command below, run from the repository root, and it is never edited. signoff's lock check compares the copy with the lock on every run.
 
 ```sh
 rsync -rl --exclude pending ../shared/lock/ .
@@ -90,10 +92,11 @@ A cell is made from the files in `cells/NAME/`.
 |---|---|
 | `schematic.py` | Hdl21 schematic that writes the cell's SPICE netlist |
 | `stick.txt` | stick diagram that the layout generator draws the cell from |
-| `function.v` | Verilog function, with no power pins and no delays, that signoff's logic check holds the transistors to |
+| `function.v` | Verilog function, with no power pins and no delays, from which the Verilog model is written |
+| `liberty.toml` | the supply of each signal pin, the function of each output and the load points of the tables, for the characteriser |
 | `routes.txt` | the in-cell router's result, generated (see below) |
 
-To add a cell to the build, you add its name to `CELLS` in the Makefile (a tap or fill cell also gets its LEF class in `KIND_NAME`), list it in `signoff/hop.toml` and add it to the abutment array's cell list.
+To add a cell to the build, you add its name to `CELLS` in the Makefile (a tap or fill cell also gets its LEF class in `KIND_NAME`), list it in `signoff/hop.toml`, give it a `liberty.toml` and add it to the abutment array's cell list.
 
 ### Schematic
 
@@ -204,6 +207,26 @@ A block's router reaches a Metal1 pin through a Via1 on a Metal2 track. When the
 .venv/bin/python -m hoplib.access views/lef/hop_clkbuf_8.lef hop_clkbuf_8 A
 ```
 
+## Characterisation
+
+The Liberty views are written by the project's own characteriser, `hoplib/characterise.py`, because neither open characteriser that was tried can feed a cell from two supplies or time an input on VDDL. It simulates the netlists that `signoff extract` writes, which are the netlists that signoff's arcs check simulates again, at the typ, slow and cold corners of the locked specification. The document *Characterisation* in `doc/` gives its definitions and the record of the tools that were tried.
+
+```sh
+make lib
+make views
+```
+
+Each cell's `cells/NAME/liberty.toml` gives the supply of every signal pin, the function of every output and the seven load points of the cell's tables. The seven input slews, 0.01 to 1 ns from 20 to 80 % of the input's swing, are the same for every cell. Delays run from the input at half its own rail, VDDL/2 on a shifter's A, to the output at half its rail. One transient for each input slew carries a copy of the cell for each load point and each input edge, each copy starting from its held state, so a 7 by 7 table takes seven runs. Leakage comes from one operating point of one copy for each input state, with every source counted, the input's included. The runs go to `build/runs/char`, one folder for each, on a pool of one ngspice process for each core, and the characteriser prints its count of runs and its time.
+
+| Output | Contents |
+|---|---|
+| `views/lib/hop_typ.lib`, `hop_slow.lib`, `hop_cold.lib` | pg_pins VDD, VDDL and VSS with a `voltage_map`, `related_power_pin` and `related_ground_pin` on every pin, the level-shifter attributes on hop_lscls_1 and hop_lscmls_1, 7 by 7 delay, transition and internal energy tables, leakage for each input state, and rise and fall pin capacitance |
+| `views/verilog/NAME.v` | the cell's function with a `specify` path for each arc, whose delay is the table entry at the fourth slew and the fourth load, as minimum, typical and maximum over the three corners |
+
+The input A of a shifter carries q's discharge current. Its fall capacitance is therefore the charge that A's driver sinks when A falls, about twice its rise capacitance, so a driving cell's delay is taken with the load that each edge moves. hop_clkinvl_2 is also held with A high at VDD, as a shifter drives it in the chain, and that leakage is given as the cell attribute `hop_leakage_input_high_at_vdd`, because a Liberty leakage state has no input level. hop_clkbuf_8's `max_capacitance` is 0.3 pF, the load that draws the 0.40 mA limit of its 0.20 um Metal2 output trunk at 1 GHz and VDD 1.32 V.
+
+`tests/test_characterise.py` holds the characteriser's measurements to hand-drawn waveforms and to a second simulation at one point each: a delay against one copy timed by ngspice's own `.measure`, the pin capacitance of hop_clkinvl_2 and hop_clkbuf_8 against the gate capacitance of their extracted netlists, and a leakage state against an operating point. A missing netlist, a netlist without one of the schematic's ports and a failed ngspice run each stop the characteriser before it writes a table. `tests/test_views_timing.py` reads the committed Liberty with liberty-parser and holds each `specify` delay to its table entry.
+
 ## Kit comparison
 
 `study/kit_compare.py` simulates each clock cell beside the kit's nearest cell: hop_clkbuf_8 beside sg13g2_buf_8, and hop_clkinvl_2 beside sg13g2_inv_2 (the same footprint and two fingers) and sg13g2_inv_1 (nearer in device width). Both cells of a pair are driven by the kit's sg13g2_buf_2 and loaded by the same capacitors, at the typical corner, 25 C, with VDD and VDDL at 1.2 V. For each cell and load the bench gives the delay of each output edge, their mean and difference, the output transitions, the energy per cycle with and without the load's C V², the input capacitance and the area, and the ratios of hop to kit.
@@ -244,6 +267,16 @@ After a full `signoff run`, two scripts turn its figures into the datasheet. `st
 signoff run signoff/hop.toml
 .venv/bin/python study/datasheet.py
 ```
+
+### Shifters driven from the lane
+
+The chain bench drives every hop_clkinvl_2 from a shifter's X, at VDD. A lane clock reaches a shifter from a lane cell, whose input swings to VDDL only, so the driver's nmos that sinks q's discharge has far less overdrive. `study/lane_drive.py` drives each shifter from hop_clkinvl_2 with its input at VDDL and at VDD, at the bottom of the VDDL range on every corner and at VDD 1.32 V, and writes `results/lane_drive.md`.
+
+```sh
+.venv/bin/python study/lane_drive.py --jobs 4
+```
+
+With a lane driver, both shifters stick on cold silicon at VDDL 0.65 V, and the CMLS's fall is slower at every corner, so its skew there is far from the chain's. This case stands on the pending list, and `tests/test_lane_drive.py` holds it as a listed miss.
 
 ### Leakage by device
 
@@ -342,16 +375,16 @@ signoff run signoff/hop.toml --only faults
 | Folder | Contents |
 |---|---|
 | `tech/` | row template, rule values by the kit's rule names, layer numbers |
-| `cells/NAME/` | schematic and stick diagram of one cell, and the cell list of hop_array |
-| `hoplib/` | stick reader, layout generator, router, LEF writer and pin-access reader, netlist reader and writer, cell and shifter schematics, abutment array, bench post script, the sizing search's chain stage and its annotation from an extracted netlist, the kit paths and run set-up that the studies share |
+| `cells/NAME/` | schematic, stick diagram, Verilog function and characterisation file of one cell, and the cell list of hop_array |
+| `hoplib/` | stick reader, layout generator, router, LEF writer and pin-access reader, characteriser, Liberty and Verilog writers, netlist reader and writer, cell and shifter schematics, abutment array, bench post script, the sizing search's chain stage and its annotation from an extracted netlist, the kit paths and run set-up that the studies share |
 | `study/` | shifter sizing search, search bench against the extracted chain, kit comparison bench, leakage split by device, rework comparison, CMLS misses list, datasheet writer |
-| `views/` | committed SPICE and LEF views, each marked as generated with its generator's name |
+| `views/` | committed SPICE, LEF, Liberty and Verilog views, each marked as generated with its generator's name |
 | `signoff/` | `hop.toml`, the locked `hop.limits.toml`, and `pending` |
 | `results/` | study results with the commit that made them |
-| `doc/` | row template document, design review table, shifter datasheet |
+| `doc/` | row template document, characterisation document, design review table, shifter datasheet |
 | `benches/` | chain, leakage and ring decks that signoff runs |
 | `tests/` | unit tests, with `tests/cases/` for inputs written here, `tests/fixtures/` for files taken from elsewhere (recorded ngspice logs, and extracted chain figures written by `make search-fixture`) and `tests/faults/` for planted faults |
 
 ## Run time
 
-`make test` prints the wall and CPU time of each of its stages (environments, build, unit tests and signoff) as it finishes, and `.ci/run` adds the total. The CPU time counts every process that the stage waited for, ngspice runs included. The plan's budget is counted in core-minutes on a machine with 2 cores, so run `taskset -c 0,1 make test` to see where a change stands against it. The stage times of the last measured runs, on 2 cores and on 8, are listed in results/runtime.md.
+`make test` prints the wall and CPU time of each of its stages (environments, build, characterisation, unit tests and signoff) as it finishes, and `.ci/run` adds the total. The CPU time counts every process that the stage waited for, ngspice runs included. The plan's budget is counted in core-minutes on a machine with 2 cores, so run `taskset -c 0,1 make test` to see where a change stands against it. The stage times of the last measured runs, on 2 cores and on 8, are listed in results/runtime.md.
