@@ -497,7 +497,7 @@ def characterise(cells, corners, extracted=EXTRACTED, runs=RUNS, workers=None, r
     """Run every operating point and table of the cells at the corners; return {corner: {cell: results}}."""
     active = [cell for cell in cells if cell.inputs or cell.outputs]
     netlists = {cell.name: netlist_path(cell, extracted) for cell in active}
-    workers = workers or os.cpu_count() or 1
+    workers = workers or len(os.sched_getaffinity(0))
     results = {corner.name: {cell.name: {"leakage": {}, "leakage_high_at": {}, "tables": {}} for cell in cells}
                for corner in corners}
     runs = Path(runs)
@@ -553,7 +553,8 @@ def main(argv=None):
     parser.add_argument("--runs", type=Path, default=RUNS, help="folder of the run folders")
     parser.add_argument("--out", type=Path, default=OUT, help="folder of the Liberty files")
     parser.add_argument("--limits", type=Path, default=LIMITS, help="the locked specification")
-    parser.add_argument("--workers", type=int, default=None, help="ngspice runs at a time (default: every core)")
+    parser.add_argument("--workers", type=int, default=None,
+                        help="ngspice runs at a time (default: every core that the process may use)")
     args = parser.parse_args(argv)
 
     try:

@@ -225,6 +225,14 @@ Each cell's `cells/NAME/liberty.toml` gives the supply of every signal pin, the 
 
 The input A of a shifter carries q's discharge current. Its fall capacitance is therefore the charge that A's driver sinks when A falls, about twice its rise capacitance, so a driving cell's delay is taken with the load that each edge moves. hop_clkinvl_2 is also held with A high at VDD, as a shifter drives it in the chain, and that leakage is given as the cell attribute `hop_leakage_input_high_at_vdd`, because a Liberty leakage state has no input level. hop_clkbuf_8's `max_capacitance` is 0.3 pF, the load that draws the 0.40 mA limit of its 0.20 um Metal2 output trunk at 1 GHz and VDD 1.32 V.
 
+`study/sta_path.py` checks the Liberty as a timing tool uses it. A lane clock with a VDDL swing drives hop_clkinvl_2, a shifter and hop_clkbuf_8 into 50 fF. OpenSTA times that path with the committed Liberty of each corner, ngspice simulates the extracted cells, and the two are set side by side in `results/sta_path.md`.
+
+```sh
+.venv/bin/python study/sta_path.py --jobs 3
+```
+
+Over the whole path OpenSTA lies within a few percent of ngspice at typ and slow, but inside it the inverter's fall into a shifter's A is about twice the simulated one, because A's fall capacitance holds q's discharge, which the real driver sinks after A has crossed its half rail. Where the path is stuck on cold silicon (see "Shifters driven from the lane"), OpenSTA still gives a delay, because the tables were taken with an ideal source on A.
+
 `tests/test_characterise.py` holds the characteriser's measurements to hand-drawn waveforms and to a second simulation at one point each: a delay against one copy timed by ngspice's own `.measure`, the pin capacitance of hop_clkinvl_2 and hop_clkbuf_8 against the gate capacitance of their extracted netlists, and a leakage state against an operating point. A missing netlist, a netlist without one of the schematic's ports and a failed ngspice run each stop the characteriser before it writes a table. `tests/test_views_timing.py` reads the committed Liberty with liberty-parser and holds each `specify` delay to its table entry.
 
 ## Kit comparison
