@@ -91,6 +91,39 @@ def read_figures(path):
     return figures
 
 
+MEASURED = re.compile(r"^(\w+)\s*=\s*(\S+)")
+FAILED = re.compile(r"meas \w+ (\w+) .* failed!")
+
+
+def printed_values(text, pattern, names, may_fail=()):
+    """Return ({name: value}, [missing names]) of the lines that pattern reads; a failed measure in may_fail is None."""
+    values = {}
+    for line in text.splitlines():
+        match = pattern.match(line.strip())
+        if match and match[1] in names:
+            if match[1] in values:
+                raise BenchError(f"{match[1]} is printed twice")
+            try:
+                values[match[1]] = float(match[2])
+            except ValueError:
+                raise BenchError(f"{match[1]} = {match[2]!r} is not a number") from None
+        failed = FAILED.search(line)
+        if failed and failed[1] in may_fail:
+            values.setdefault(failed[1], None)
+    return values, [name for name in names if name not in values]
+
+
+def read_measures(text, names, may_fail=()):
+    """Return {name: value} of ngspice's measure lines; a measure in may_fail that failed reads as None.
+
+    Any other measure that is missing, printed twice or not a number fails.
+    """
+    values, missing = printed_values(text, MEASURED, names, may_fail)
+    if missing:
+        raise BenchError(f"no value for {', '.join(missing)}")
+    return values
+
+
 # Edges and levels
 
 def crossings(time, values, level, rising):
@@ -367,18 +400,7 @@ def check_convergence(log):
 
 def read_operating_point(text, names=LEAK_NAMES):
     """Return {name: value} of the printed operating point; every name must be printed once."""
-    values = {}
-    for line in text.splitlines():
-        match = PRINTED.match(line.strip())
-        if not match or match[1] not in names:
-            continue
-        if match[1] in values:
-            raise BenchError(f"{match[1]} is printed twice")
-        try:
-            values[match[1]] = float(match[2])
-        except ValueError:
-            raise BenchError(f"{match[1]} = {match[2]!r} is not a number") from None
-    missing = [name for name in names if name not in values]
+    values, missing = printed_values(text, PRINTED, names)
     if missing:
         raise BenchError(f"the operating point printed no value for {', '.join(missing)}")
     return values

@@ -2,7 +2,6 @@
 
 import argparse
 import json
-import math
 import multiprocessing
 import os
 import subprocess
@@ -15,11 +14,10 @@ from pathlib import Path
 import numpy as np
 
 from . import liberty
-from .bench import BenchError, check_convergence, crossings, read_table
+from .bench import BenchError, check_convergence, crossings, read_operating_point, read_table
 from .extracted import ExtractedError, read_cell
 from .kit import MODELS, ROOT, spiceinit
 from .specification import LIMITS, SpecificationError, load_specification, read_corners
-from .spice import read as read_schematic
 
 EXTRACTED = ROOT / "build" / "extracted"
 RUNS = ROOT / "build" / "runs" / "char"
@@ -330,35 +328,13 @@ def run_deck(folder, name, text):
     return log
 
 
-PRINTED = r"^([vi]\([\w.]+\))\s*=\s*(\S+)$"
-
-
-def operating_point(log, names):
-    import re
-
-    values = {}
-    for line in log.splitlines():
-        match = re.match(PRINTED, line.strip())
-        if match and match[1] in names:
-            if match[1] in values:
-                raise CharacteriseError(f"{match[1]} is printed twice")
-            try:
-                values[match[1]] = float(match[2])
-            except ValueError:
-                raise CharacteriseError(f"{match[1]} = {match[2]!r} is not a number") from None
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise CharacteriseError(f"the operating point printed no value for {', '.join(missing)}")
-    return values
-
-
 def held_power(cell, corner, state, log):
     """Return the power (W) that a held copy draws from its supplies, checked for a settled held state."""
     try:
         check_convergence(log)
+        values = read_operating_point(log, printed_names(cell, state))
     except BenchError as error:
         raise CharacteriseError(str(error)) from None
-    values = operating_point(log, printed_names(cell, state))
     state_values = {} if state is None else {cell.inputs[0].name: state}
     for pin in cell.outputs:
         rail = corner.supply(pin.supply)

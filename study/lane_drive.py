@@ -4,17 +4,18 @@ import argparse
 import csv
 import math
 import multiprocessing
-import re
 import subprocess
 import sys
-from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from hoplib import bench  # noqa: E402
+from hoplib.bench import BenchError  # noqa: E402
 from hoplib.kit import MODELS, commit, spiceinit  # noqa: E402
 from hoplib.specification import SpecificationError, load_specification, read_corners  # noqa: E402
+from size_shifters import Point  # noqa: E402
 
 EXTRACTED = ROOT / "build" / "extracted"
 RUNS = ROOT / "build" / "runs" / "lane_drive"
@@ -36,19 +37,6 @@ class LaneError(RuntimeError):
     pass
 
 
-@dataclass(frozen=True)
-class Point:
-    corner: str
-    process: str
-    temp: float
-    vdd: float
-    vddl: float
-
-    @property
-    def name(self):
-        return f"{self.corner}_vdd_{self.vdd:.2f}_vddl_{self.vddl:.2f}"
-
-
 def points(corners):
     """The bottom of the VDDL range at every corner, and VDD 1.32 V on typical and cold silicon."""
     found = []
@@ -56,7 +44,7 @@ def points(corners):
         supplies = [(corner["vdd"], vddl) for vddl in (0.65, 0.7, 0.8)]
         if name in ("typ", "cold"):
             supplies.append((1.32, 0.65))
-        found += [Point(name, corner["process"], corner["temp"], vdd, vddl) for vdd, vddl in supplies]
+        found += [Point(name, corner["process"], corner["temp"], vdd, vddl, gated=False) for vdd, vddl in supplies]
     return found
 
 
@@ -90,22 +78,10 @@ def deck(shifter, point, lane, extracted=EXTRACTED):
 
 def read_measures(text):
     """Return {name: value or None} of the deck's measures; a failed delay reads as None, any other gap fails."""
-    values = {}
-    for line in text.splitlines():
-        match = re.match(r"^\s*(\w+)\s*=\s*(\S+)", line)
-        if match and match[1] in MEASURES:
-            if match[1] in values:
-                raise LaneError(f"{match[1]} is printed twice")
-            try:
-                values[match[1]] = float(match[2])
-            except ValueError:
-                raise LaneError(f"{match[1]} = {match[2]!r} is not a number") from None
-        failed = re.search(r"meas tran (\w+) .* failed!", line)
-        if failed and failed[1] in ("fall", "rise"):
-            values.setdefault(failed[1], None)
-    missing = [name for name in MEASURES if name not in values]
-    if missing:
-        raise LaneError(f"no value for {', '.join(missing)}")
+    try:
+        values = bench.read_measures(text, MEASURES, may_fail=("fall", "rise"))
+    except BenchError as error:
+        raise LaneError(str(error)) from None
     for name in ("low", "high"):
         if values[name] is None:
             raise LaneError(f"X was not sampled {name}")

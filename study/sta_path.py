@@ -13,6 +13,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from hoplib import bench  # noqa: E402
+from hoplib.bench import BenchError  # noqa: E402
 from hoplib.characterise import CharacteriseError, read_spec_corners  # noqa: E402
 from hoplib.kit import MODELS, commit, spiceinit  # noqa: E402
 
@@ -69,25 +71,14 @@ def transient_deck(shifter, corner, rising):
 
 def read_arrivals(text):
     """Return {net: time or None} of the deck's crossings; a crossing that never came reads as None."""
-    found = {}
-    for line in text.splitlines():
-        match = re.match(r"^\s*at_(\w+)\s*=\s*(\S+)", line)
-        if match and match[1] in NETS:
-            if match[1] in found:
-                raise PathError(f"at_{match[1]} is printed twice")
-            try:
-                found[match[1]] = float(match[2])
-            except ValueError:
-                raise PathError(f"at_{match[1]} = {match[2]!r} is not a number") from None
-        failed = re.search(r"meas tran at_(\w+) .* failed!", line)
-        if failed and failed[1] in NETS:
-            found.setdefault(failed[1], None)
-    missing = [net for net in NETS if net not in found]
-    if missing:
-        raise PathError(f"no crossing printed for {', '.join(missing)}")
-    if found["clk"] is None:
+    names = [f"at_{net}" for net in NETS]
+    try:
+        found = bench.read_measures(text, names, may_fail=names)
+    except BenchError as error:
+        raise PathError(str(error)) from None
+    if found["at_clk"] is None:
         raise PathError("the clock itself did not cross")
-    return found
+    return {net: found[f"at_{net}"] for net in NETS}
 
 
 def stage_delays(arrivals):

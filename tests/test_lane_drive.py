@@ -79,7 +79,7 @@ def test_points_cover_the_bottom_of_the_range_and_the_top_of_vdd():
     corners = {"typ": {"process": "tt", "temp": 25.0, "vdd": 1.2, "vddl": 0.7},
                "cold": {"process": "ss", "temp": -40.0, "vdd": 1.08, "vddl": 0.65}}
     names = [point.name for point in lane_drive.points(corners)]
-    assert "cold_vdd_1.32_vddl_0.65" in names and "typ_vdd_1.20_vddl_0.80" in names and len(names) == 8
+    assert "cold_1.32_0.65" in names and "typ_1.20_0.80" in names and len(names) == 8
 
 
 # Simulated cases

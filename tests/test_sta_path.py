@@ -61,7 +61,7 @@ def test_a_stuck_stage_leaves_the_rest_of_the_path_untimed(stuck, expected):
 
 @pytest.mark.parametrize("text, message", [
     (crossings(clk=None), "clock itself did not cross"),
-    (crossings().replace("at_out", "at_other"), "no crossing printed for out"),
+    (crossings().replace("at_out", "at_other"), "no value for at_out"),
     (crossings() + "\nat_a = 1e-9", "printed twice"),
     (crossings(a="garbled"), "not a number"),
 ])

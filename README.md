@@ -231,7 +231,7 @@ The input A of a shifter carries q's discharge current. Its fall capacitance is 
 .venv/bin/python study/sta_path.py --jobs 3
 ```
 
-Over the whole path OpenSTA lies within a few percent of ngspice at typ and slow, but inside it the inverter's fall into a shifter's A is about twice the simulated one, because A's fall capacitance holds q's discharge, which the real driver sinks after A has crossed its half rail. Where the path is stuck on cold silicon (see "Shifters driven from the lane"), OpenSTA still gives a delay, because the tables were taken with an ideal source on A.
+Over the whole path OpenSTA lies within 6.2 % of ngspice at typ and slow, and within 8.6 % on the clock's fall at cold. Inside the path, though, the inverter's fall into a shifter's A takes about twice the simulated time, because A's fall capacitance holds q's discharge, which mn2 only starts to pass once A has fallen a threshold below VDDL, past its half rail. Where the path is stuck on cold silicon (see "Shifters driven from the lane"), OpenSTA still gives a delay, because the tables were taken with an ideal source on A.
 
 `tests/test_characterise.py` holds the characteriser's measurements to hand-drawn waveforms and to a second simulation at one point each: a delay against one copy timed by ngspice's own `.measure`, the pin capacitance of hop_clkinvl_2 and hop_clkbuf_8 against the gate capacitance of their extracted netlists, and a leakage state against an operating point. A missing netlist, a netlist without one of the schematic's ports and a failed ngspice run each stop the characteriser before it writes a table. `tests/test_views_timing.py` reads the committed Liberty with liberty-parser and holds each `specify` delay to its table entry.
 
