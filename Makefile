@@ -80,7 +80,7 @@ $(EXTRACTED) &: $(GDS) $(SPICE)
 	$(SIGNOFF) extract signoff/hop.toml $(CELLS)
 
 # Liberty at every corner, from one characterisation run over a pool of every core
-$(LIB) &: $(EXTRACTED) $(CELLS:%=cells/%/liberty.toml) $(CELLS:%=build/views/lef/%.lef) hoplib/characterise.py hoplib/liberty.py hoplib/bench.py signoff/hop.limits.toml $(VENV)
+$(LIB) &: $(EXTRACTED) $(CELLS:%=cells/%/liberty.toml) $(CELLS:%=build/views/lef/%.lef) hoplib/characterise.py hoplib/liberty.py hoplib/bench.py hoplib/extracted.py hoplib/specification.py hoplib/access.py hoplib/kit.py signoff/hop.limits.toml $(VENV)
 	@mkdir -p build/views/lib
 	$(PYTHON) -m hoplib.characterise $(CELLS)
 

@@ -63,6 +63,16 @@ The Liberty header has a `voltage_map` for VDD, VDDL and VSS with the corner's s
 
 `hoplib/verilog.py` reads the three Liberty files with liberty-parser and writes `views/verilog/NAME.v`: the cell's function from `cells/NAME/function.v`, with a `specify` path for each arc. Each path's delay is the table entry at the fourth slew (0.12 ns) and the fourth load, written as minimum, typical and maximum over the corners, with the typ corner as typical.
 
+## Accuracy
+
+signoff's arcs check simulates each table again at grid points and at its sharp bends, with its own straight ramp, and holds every delay and transition within 5 % or 2 ps. In the sign-off run of the clean clone at commit 7cee9ce, all 108 items of the check passed at the three corners. The largest difference of a delay or a transition was 3.8 ps, on hop_clkinvl_2's fall at cold (778.8 ps in the table against 782.6 ps), and the largest relative one 0.47 ps on a transition of 14.6 ps. Leakage agreed to four digits in every state, and each arc's rise plus fall energy within 3.8 %.
+
+A timing tool adds the delay of a driving cell, taken at the load that A presents, to the shifter's own, taken at the slope that the driver gives. `study/sta_path.py` times the lane clock path (hop_clkinvl_2 with a VDDL input, a shifter and hop_clkbuf_8 into 50 fF) with OpenSTA and with ngspice on the extracted cells, and writes `results/sta_path.md`. Over the path, OpenSTA lies within 6.2 % of ngspice at typ and slow. Inside it, the inverter's fall into A is overstated about twice, because mn2 starts to pass q's charge only once A has fallen a threshold below VDDL, after its half rail, and the shifter's fall is understated by up to 13 %. At cold and VDDL 0.65 V, where a lane driver leaves both shifters stuck, OpenSTA still gives a delay, because every table was taken with an ideal source on A.
+
+## Run count and time
+
+A full characterisation of the ten release 1 cells runs 33 operating points and 84 transients, 117 ngspice runs in all. In the clean-clone CI run at commit 7cee9ce on eight cores, the stage took 91 s of wall time and 495 s of CPU time.
+
 ## Choice of characteriser
 
 The issue that asked for Liberty named two open characterisers from the package registry, to be tried on hop_lscmls_1 for at most an hour before the project wrote its own. Neither could characterise the shifter, so the project has its own.

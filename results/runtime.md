@@ -49,6 +49,18 @@ The stage times below were printed by `.ci/run` on a clean clone of commit 5f089
 
 Note that sign-off took 40 minutes of CPU on eight cores against 27 on two. The eight cores of the development machine are virtual, and a run that fills them all gets less work from each.
 
+## Characterisation
+
+`make test` runs the characterisation as a stage of its own, between the build and the unit tests: `make lib` extracts the ten release 1 cells, runs 117 ngspice runs (33 operating points and 84 transients, one for each input slew, cell and corner) on a pool of one worker for each core, and writes the Liberty and the Verilog. The clean-clone CI run at commit 7cee9ce, with an empty HOME and CI=true on the 8-core development machine, printed these stage times. The whole `.ci/run` took 769 s.
+
+| Stage | Wall (s) | CPU (s) |
+|---|---|---|
+| Environments | 84.4 | 82.8 |
+| Build (`make -j8 layout`) | 5.6 | 37.5 |
+| Characterisation (`make lib`) | 91.4 | 495.4 |
+| Unit tests (666 tests) | 121.7 | 166.3 |
+| Sign-off (spec 399 s of it) | 465.7 | 2516.4 |
+
 ## Studies and routing
 
 The search bench of the sizing study (`hoplib/stage.py`, one chain stage) takes about 3 s a run on one core. `make search-fixture` took about 2 minutes on 4 workers, and `make search-table` 1.7 minutes on 5 workers, as `results/search_vs_chain.md` records.
