@@ -109,6 +109,9 @@ def read_description(name, cells=ROOT / "cells", schematics=ROOT / "views" / "sp
         if port not in described:
             raise CharacteriseError(f"{path}: pin {port} of the schematic is not described")
         entry = described[port]
+        unknown = set(entry) - {"supply", "function", "max_capacitance_ff", "also_held_at"}
+        if unknown:
+            raise CharacteriseError(f"{path}: pin {port} has unknown keys {', '.join(sorted(unknown))}")
         direction = {"I": "input", "O": "output"}.get(directions[port])
         if direction is None:
             raise CharacteriseError(f"{schematic}: pin {port} is neither input nor output")
@@ -130,6 +133,9 @@ def read_description(name, cells=ROOT / "cells", schematics=ROOT / "views" / "sp
                 filler=bool(data.get("filler", False)), tap=bool(data.get("tap", False)))
     if cell.timed:
         tables = data.get("tables", {})
+        unknown = set(tables) - {"load_ff", "window_ns"}
+        if unknown:
+            raise CharacteriseError(f"{path}: [tables] has unknown keys {', '.join(sorted(unknown))}")
         loads = tables.get("load_ff", [])
         if len(loads) < 2 or any(b <= a for a, b in zip(loads, loads[1:])) or loads[0] <= 0:
             raise CharacteriseError(f"{path}: load_ff must be at least two increasing positive loads")
@@ -329,7 +335,7 @@ def run_deck(folder, name, text):
 
 
 def held_power(cell, corner, state, log):
-    """Return the power (W) that a held copy draws from its supplies, checked for a settled held state."""
+    """Return the power (W) that a held copy draws from its sources, checked for a settled held state."""
     try:
         check_convergence(log)
         values = read_operating_point(log, printed_names(cell, state))
@@ -347,7 +353,7 @@ def held_power(cell, corner, state, log):
     if state is not None:
         power += -values[f"v({cell.inputs[0].name.lower()}0)"] * values["i(vin0)"]
     if power < 0:
-        raise CharacteriseError(f"the copy draws {power:.4g} W from its supplies, so it gives power back")
+        raise CharacteriseError(f"the copy draws {power:.4g} W from its sources, so it gives power back")
     return power
 
 
@@ -538,7 +544,7 @@ def main(argv=None):
         cells = [read_description(name) for name in args.cells]
         results, count, elapsed = characterise(cells, corners, args.extracted, args.runs, args.workers)
         texts = {corner.name: liberty.library(cells, corner, results[corner.name]) for corner in corners}
-    except CharacteriseError as error:
+    except (CharacteriseError, liberty.LibertyError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 

@@ -133,19 +133,17 @@ def edge_rows(found, edge, figure, slews):
     return [found["tables"][index][edge][figure] for index in range(len(slews))]
 
 
-def timed_pins(cell, found, slews_ns):
+def timed_pins(cell, found, corner, slews_ns, capacitance_slew, positive):
     pin, out = cell.inputs[0], cell.outputs[0]
     loads_pf = [load * 1e-3 for load in cell.loads_ff]
     level_shifter = shifter(cell)
-    supply_high = {"VDD": "vdd", "VDDL": "vddl"}
 
     # Input charge over swing, at the smallest load, for each input edge
     capacitance = {}
     for edge in ("rise", "fall"):
-        from_index = found["capacitance_slew"]
-        entry = found["tables"][from_index][edge]
+        entry = found["tables"][capacitance_slew][edge]
         input_edge = "rise" if entry["input_rising"] else "fall"
-        capacitance[input_edge] = entry["charge"][0] / found["supplies"][supply_high[pin.supply]] * 1e12
+        capacitance[input_edge] = entry["charge"][0] / corner.supply(pin.supply) * 1e12
     lines = [f"    pin ({pin.name}) {{",
              "      direction : input;",
              f"      related_power_pin : {pin.supply};",
@@ -158,7 +156,7 @@ def timed_pins(cell, found, slews_ns):
         lines += ["      level_shifter_data_pin : true;", f"      input_voltage_range ({low:g}, {high:g});"]
     lines.append("    }")
 
-    sense = "positive_unate" if found["positive"] else "negative_unate"
+    sense = "positive_unate" if positive else "negative_unate"
     lines += [f"    pin ({out.name}) {{",
               "      direction : output;",
               f'      function : "{out.function}";',
@@ -184,7 +182,7 @@ def timed_pins(cell, found, slews_ns):
     return lines
 
 
-def cell_lines(cell, found, slews_ns):
+def cell_lines(cell, found, corner, slews_ns, capacitance_slew, positive):
     lines = [f"  cell ({cell.name}) {{", f"    area : {area(cell.name):.6g};"]
     if cell.filler:
         lines += ["    is_filler_cell : true;", "    dont_touch : true;", "    dont_use : true;"]
@@ -195,7 +193,7 @@ def cell_lines(cell, found, slews_ns):
     lines += pg_pins()
     lines += leakage_lines(cell, found)
     if cell.timed:
-        lines += timed_pins(cell, found, slews_ns)
+        lines += timed_pins(cell, found, corner, slews_ns, capacitance_slew, positive)
     else:
         for out in cell.outputs:
             lines += [f"    pin ({out.name}) {{", "      direction : output;", f'      function : "{out.function}";',
@@ -215,14 +213,11 @@ def library(cells, corner, results, slews_ns=None):
                       if cell.inputs and cell.inputs[0].also_held_at})
     lines = header(corner, slews_ns, template_loads, defines)
     for cell in cells:
-        found = dict(results[cell.name])
-        found["supplies"] = {"vdd": corner.vdd, "vddl": corner.vddl}
-        found["capacitance_slew"] = CAPACITANCE_SLEW
+        found = results[cell.name]
         if cell.timed:
-            found["positive"] = positive(cell)
             missing = [index for index in range(len(slews_ns)) if index not in found["tables"]]
             if missing:
                 raise LibertyError(f"{cell.name} at {corner.name} has no tables for slews {missing}")
-        lines += cell_lines(cell, found, slews_ns)
+        lines += cell_lines(cell, found, corner, slews_ns, CAPACITANCE_SLEW, cell.timed and positive(cell))
     lines.append("}")
     return "\n".join(lines) + "\n"

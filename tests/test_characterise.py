@@ -11,6 +11,7 @@ from liberty.parser import parse_liberty
 
 from conftest import CASES, ROOT
 from hoplib import characterise as C
+from hoplib import liberty
 from hoplib.extracted import read_cell
 from hoplib.kit import MODELS, spiceinit
 
@@ -198,6 +199,8 @@ def test_description_reads_pins_and_tables(tmp_path):
     (GOOD.replace("[1, 2]", "[2, 1]"), None, "increasing positive loads"),
     (GOOD.replace("window_ns = 4", ""), None, "window_ns must be positive"),
     ("colour = 1\n" + GOOD, None, "unknown keys colour"),
+    (GOOD.replace('function = "A"', 'function = "A"\nfuction = "A"'), None, "pin X has unknown keys fuction"),
+    (GOOD + "load = 1\n", None, r"\[tables\] has unknown keys load"),
     (GOOD.replace("[tables]", "[tables"), None, "liberty.toml"),
     (GOOD, "A:I X:O VDD:B VSS:B", "no VDDL port"),
     (GOOD.replace('supply = "VDDL"', 'supply = "VDDL"\nalso_held_at = "VDDL"'), None, "cannot also be held"),
@@ -260,6 +263,14 @@ def test_failed_ngspice_run_stops_with_no_table(tmp_path, capsys):
     status, out = run_main(tmp_path, tmp_path / "extracted")
     assert status == 1
     assert "ngspice failed" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_missing_lef_stops_with_no_table(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(liberty, "LEF", tmp_path / "lef")
+    status, out = run_main(tmp_path, EXTRACTED)
+    assert status == 1
+    assert "LEF of hop_tiehi is missing" in capsys.readouterr().err
     assert not out.exists()
 
 
