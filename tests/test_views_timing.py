@@ -216,3 +216,9 @@ def test_clock_inverter_gives_its_leakage_with_a_held_high_at_vdd():
                    if str(group["when"]).strip('"') == "A"][0]
         print(f"{corner}: {at_vdd:.4g} pW with A at VDD, {at_vddl:.4g} pW with A at VDDL")
         assert at_vdd > 0 and at_vdd != at_vddl
+
+
+def test_cell_missing_from_a_liberty_fails():
+    libraries = {corner: (read(corner), LIBRARY / f"hop_{corner}.lib") for corner in CORNERS}
+    with pytest.raises(verilog.VerilogError, match="holds cell hop_nokit_1 0 times"):
+        verilog.specify("hop_nokit_1", libraries)
