@@ -223,7 +223,7 @@ Each cell's `cells/NAME/liberty.toml` gives the supply of every signal pin, the 
 | `views/lib/hop_typ.lib`, `hop_slow.lib`, `hop_cold.lib` | pg_pins VDD, VDDL and VSS with a `voltage_map`, `related_power_pin` and `related_ground_pin` on every pin, the level-shifter attributes on hop_lscls_1 and hop_lscmls_1, 7 by 7 delay, transition and internal energy tables, leakage for each input state, and rise and fall pin capacitance |
 | `views/verilog/NAME.v` | the cell's function with a `specify` path for each arc, whose delay is the table entry at the fourth slew and the fourth load, as minimum, typical and maximum over the three corners |
 
-The input A of a shifter carries q's discharge current. Its fall capacitance is therefore the charge that A's driver sinks when A falls, about twice its rise capacitance, so a driving cell's delay is taken with the load that each edge moves. hop_clkinvl_2 is also held with A high at VDD, as a shifter drives it in the chain, and that leakage is given as the cell attribute `hop_leakage_input_high_at_vdd`, because a Liberty leakage state has no input level. hop_clkbuf_8's `max_capacitance` is 0.3 pF, the load that draws the 0.40 mA limit of its 0.20 um Metal2 output trunk at 1 GHz and VDD 1.32 V.
+The input A of a shifter carries q's discharge current. Its fall capacitance is therefore the charge that A's driver sinks when A falls, about twice its rise capacitance, so a driving cell's delay is taken with the load that each edge moves. hop_clkinvl_2's tables take A between 0 and VDDL, as a lane cell drives it. Driven from VDD, as a shifter drives it in the chain, its nmos has more overdrive and it is faster than its tables say, so a timing run of such a path errs on the slow side. It is also held with A high at VDD, and that leakage is given as the cell attribute `hop_leakage_input_high_at_vdd`, because a Liberty leakage state has no input level. hop_clkbuf_8's `max_capacitance` is 0.3 pF, the load that draws the 0.40 mA limit of its 0.20 um Metal2 output trunk at 1 GHz and VDD 1.32 V.
 
 `study/sta_path.py` checks the Liberty as a timing tool uses it. A lane clock with a VDDL swing drives hop_clkinvl_2, a shifter and hop_clkbuf_8 into 50 fF. OpenSTA times that path with the committed Liberty of each corner, ngspice simulates the extracted cells, and the two are set side by side in `results/sta_path.md`.
 
