@@ -61,6 +61,8 @@ Note that sign-off took 40 minutes of CPU on eight cores against 27 on two. The 
 | Unit tests (666 tests) | 121.7 | 166.3 |
 | Sign-off (spec 399 s of it) | 465.7 | 2516.4 |
 
+On two cores, `.ci/run` in a clean clone of commit 13bf7ec under `taskset -c 0,1`, with an empty HOME and CI=true, printed 113.7 s for the environments, 19.1 s for the build and 284.0 s of wall time and 519.6 s of CPU time for the characterisation, which is 9.5 core-minutes against its budget of 20. A `make lib` of 90 s on all eight cores ran during part of that stage, so the figure is an upper bound. The run stopped in its unit tests, because the search fixture was stale, so it printed no sign-off time.
+
 ## Studies and routing
 
 The search bench of the sizing study (`hoplib/stage.py`, one chain stage) takes about 3 s a run on one core. `make search-fixture` took about 2 minutes on 4 workers, and `make search-table` 1.7 minutes on 5 workers, as `results/search_vs_chain.md` records.
