@@ -85,7 +85,7 @@ $(LIB) &: $(EXTRACTED) $(CELLS:%=cells/%/liberty.toml) $(CELLS:%=build/views/lef
 	$(PYTHON) -m hoplib.characterise $(CELLS)
 
 # Verilog models with delays from the Liberty
-$(VERILOG) &: $(LIB) $(CELLS:%=cells/%/function.v) hoplib/verilog.py $(VENV)
+$(VERILOG) &: $(LIB) $(CELLS:%=cells/%/function.v) hoplib/verilog.py hoplib/specification.py signoff/hop.limits.toml $(VENV)
 	$(PYTHON) -m hoplib.verilog $(CELLS)
 
 # Copy the routes just used over the committed ones

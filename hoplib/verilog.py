@@ -8,8 +8,8 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from .kit import ROOT
+from .specification import LIMITS, SpecificationError, load_specification, read_corners
 
-CORNERS = ("typ", "slow", "cold")
 TYPICAL = "typ"
 
 # Each specify delay is the table entry at this input slew and load, by index
@@ -115,12 +115,15 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "views" / "verilog", help="output folder")
     args = parser.parse_args(argv)
     try:
+        corners = read_corners(load_specification(LIMITS), LIMITS)
+        if TYPICAL not in corners:
+            raise VerilogError(f"{LIMITS} has no {TYPICAL} corner")
         libraries = {}
-        for corner in CORNERS:
+        for corner in corners:
             path = args.lib / f"hop_{corner}.lib"
             libraries[corner] = (read_library(path), path)
         texts = {cell: model(cell, ROOT / "cells" / cell / "function.v", libraries) for cell in args.cells}
-    except VerilogError as error:
+    except (VerilogError, SpecificationError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     args.out.mkdir(parents=True, exist_ok=True)
