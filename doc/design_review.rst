@@ -310,7 +310,7 @@ The chain, leakage and ring benches, the figures that ``hoplib/bench.py`` takes 
    * - F4
      - With a 200 ps maximum step the chain read the CMLS's skew at typ and VDDL 0.65 V as 31 ps, against 89 ps at 20 and 10 ps.
      - high
-     - The chain runs with a 40 ps step over 52 ns, which stays within 1.1 ps in delay and 2 ps in skew of a 20 ps step at typ and cold. The ring runs with 50 ps.
+     - The chain runs with a 40 ps step over 52 ns, which stays within 1.1 ps in delay and 2 ps in skew of a 20 ps step at typ and cold with VDDL at 0.65 V. At VDDL 1.0 V and above it is too coarse for the rising edge. The ring runs with 50 ps.
      - A comparison run once on copies of the chain deck, not held by a test.
    * - F5
      - A chain that stopped printed an energy and an energy ratio for eight shifters, and at typ and VDDL 0.5 V the ratio read 1.46. A chain that stopped inside the measured window voided the other chain's figures too.

@@ -216,10 +216,14 @@ def write(folder, doc, limits):
         "",
         "The figures come from the chain and ring benches (`benches/chain.sp` and `benches/ring.sp`). In the chain, "
         "each shifter drives `hop_clkinvl_2`, which drives the next shifter, eight stages at 100 MHz. "
+        "Each hop_clkinvl_2 takes its input from a shifter's X at VDD. Driven from a lane cell whose input swings to VDDL, "
+        "both shifters stick on cold silicon at VDDL 0.65 V, so the cold figures hold only for a driver whose input swings to VDD. "
         "Delays run from A at VDDL/2 to X at VDD/2 and are the worst over stages 2 to 8 and the measured edges. "
         "The skew is the rising minus the falling delay. Energy is drawn per shifter and cycle from its own VDD and VDDL pins. "
-        "Leakage is the supply power of a copy held with A low or high. "
-        "Ratios are CMLS over CLS, and the leakage ratio is that of the worse state. "
+        "Leakage is the supply power of a copy held with A low or high and loaded by hop_clkinvl_2. "
+        "With A high it includes the gate current that X feeds into that load, so it is larger than the cell's own leakage "
+        "in the Liberty. "
+        "Ratios are CMLS over CLS, and the leakage ratio is that of loaded cells in the worse state. "
         "VDD is 1.2 V at typ and 1.08 V at slow and cold.",
         "",
         f"![Delay, skew, energy and leakage against VDDL]({image.name})",
@@ -227,6 +231,9 @@ def write(folder, doc, limits):
         f"The plot was made at commit {stamp} by `{COMMAND}`.",
         "",
         "## Delay and skew",
+        "",
+        "At VDDL 1.0 V and above, the chain's 40 ps step is too coarse for the rising edge, so the rising delays there "
+        "read slow and the skews small, here and at VDD 1.32 V.",
         "",
         *delay_rows(chain, CORNERS),
         "",

@@ -25,7 +25,7 @@ The cells built so far are listed below. Every row cell also has the pins VDD, V
 | hop_clkinvl_2 | Y = !A, two-finger clock inverter on VDDL | A (VDD or VDDL), Y (VDDL) | 4 |
 | hop_clkbuf_8 | X = A, X8 clock buffer with balanced edges | A, X (VDD) | 13 |
 
-The CLS and the CMLS share their output stage (`hoplib/shifter.py`), a static inverter from the internal node qb to X, so X is driven at every instant. Both take A straight into their core: mn1 pulls qb down with A at its gate, and mn2 pulls q down with its gate on VDDL and A at its source, so that A's own driver sinks q's current and no VDDL pmos sits in the path of either edge. X rises when mn1 pulls qb down, and falls when mn2 pulls q down and mp1 then pulls qb up. The CMLS adds one series pmos, mp3, between mp1 and qb, gated by A like mn1 below it, so that qb's pull-up is cut while mn1 pulls qb down and is strong while qb rises. q's pull-up sets no edge of X, so it is a weak long pmos in both cells and has no series pmos. Drive A from a cell at least as strong as hop_clkinvl_2, because A carries q's discharge current. The tie cells drive their output from a transistor whose gate is held by a diode-connected device, so that no gate in the cell is tied straight to a rail. The clock buffer's nmos are sized for equal rising and falling delays into 50 fF at the typ, slow and cold corners on the schematic.
+The CLS and the CMLS share their output stage (`hoplib/shifter.py`), a static inverter from the internal node qb to X, so X is driven at every instant. Both take A straight into their core: mn1 pulls qb down with A at its gate, and mn2 pulls q down with its gate on VDDL and A at its source, so that A's own driver sinks q's current and no VDDL pmos sits in the path of either edge. X rises when mn1 pulls qb down, and falls when mn2 pulls q down and mp1 then pulls qb up. The CMLS adds one series pmos, mp3, between mp1 and qb, gated by A like mn1 below it, so that qb's pull-up is cut while mn1 pulls qb down and is strong while qb rises. q's pull-up sets no edge of X, so it is a weak long pmos in both cells and has no series pmos. Drive A from a cell at least as strong as hop_clkinvl_2, because A carries q's discharge current. On cold silicon at VDDL 0.65 V this is not enough: a lane cell whose input swings only to VDDL, hop_clkinvl_2 or the kit's stronger sg13g2_inv_2, leaves both shifters stuck (see "Shifters driven from the lane"). The tie cells drive their output from a transistor whose gate is held by a diode-connected device, so that no gate in the cell is tied straight to a rail. The clock buffer's nmos are sized for equal rising and falling delays into 50 fF at the typ, slow and cold corners on the schematic.
 
 hop_clkinvl_2 takes its nmos source down to the VSS rail on Metal2, past the VDDL pmos below it. The Via1 that lands on the rail keeps half a spacing from the cell edge, so its Metal1 pad reaches 0.395 um, and the generator leaves out the lowest contact of the two outer pmos columns to keep M1.b from it. The pmos keep the band's 0.73 um fingers.
 
@@ -223,7 +223,7 @@ Each cell's `cells/NAME/liberty.toml` gives the supply of every signal pin, the 
 | `views/lib/hop_typ.lib`, `hop_slow.lib`, `hop_cold.lib` | pg_pins VDD, VDDL and VSS with a `voltage_map`, `related_power_pin` and `related_ground_pin` on every pin, the level-shifter attributes on hop_lscls_1 and hop_lscmls_1, 7 by 7 delay, transition and internal energy tables, leakage for each input state, and rise and fall pin capacitance |
 | `views/verilog/NAME.v` | the cell's function with a `specify` path for each arc, whose delay is the table entry at the fourth slew and the fourth load, as minimum, typical and maximum over the three corners |
 
-The input A of a shifter carries q's discharge current. Its fall capacitance is therefore the charge that A's driver sinks when A falls, about twice its rise capacitance, so a driving cell's delay is taken with the load that each edge moves. hop_clkinvl_2's tables take A between 0 and VDDL, as a lane cell drives it. Driven from VDD, as a shifter drives it in the chain, its nmos has more overdrive and it is faster than its tables say, so a timing run of such a path errs on the slow side. It is also held with A high at VDD, and that leakage is given as the cell attribute `hop_leakage_input_high_at_vdd`, because a Liberty leakage state has no input level. hop_clkbuf_8's `max_capacitance` is 0.3 pF, the load that draws the 0.40 mA limit of its 0.20 um Metal2 output trunk at 1 GHz and VDD 1.32 V.
+The input A of a shifter carries q's discharge current. Its fall capacitance is therefore the charge that A's driver sinks when A falls, about twice its rise capacitance, so a driving cell's delay is taken with the load that each edge moves. hop_clkinvl_2's tables take A between 0 and VDDL, as a lane cell drives it. Driven from VDD, as a shifter drives it in the chain, its nmos has more overdrive, so Y falls faster than its tables say. Y's rise is no faster, and a timing run of such a path can be fast on the edge that raises X. It is also held with A high at VDD, and that leakage is given as the cell attribute `hop_leakage_input_high_at_vdd`, because a Liberty leakage state has no input level. hop_clkbuf_8's `max_capacitance` is 0.3 pF, the load that draws the 0.40 mA limit of its 0.20 um Metal2 output trunk at 1 GHz and VDD 1.32 V.
 
 `study/sta_path.py` checks the Liberty as a timing tool uses it. A lane clock with a VDDL swing drives hop_clkinvl_2, a shifter and hop_clkbuf_8 into 50 fF. OpenSTA times that path with the committed Liberty of each corner, ngspice simulates the extracted cells, and the two are set side by side in `results/sta_path.md`.
 
@@ -261,7 +261,7 @@ The CLS and the CMLS are compared as in Figure 10 of *Low-power High-speed Level
 
 The chain deck writes its waveforms, and `hoplib/bench.py`, the bench's post script, computes the figures from them. It then runs four leakage decks in the same run folder, one for each shifter held with A low and with A high, with the models, corner, seed and parameters of the chain's own deck, because on cold silicon the held nodes are still settling after tens of nanoseconds and a transient cannot give their leakage. Each deck holds one copy and sets a `.nodeset` of its held state, because four copies in one deck did not converge on cold silicon. A copy's leakage is left out with a note where ngspice fell back to its transient operating point or ended on a failed gmin or source stepping, where the copy draws less than nothing from its two supplies together, or where X is more than 10 % of VDD from the rail that A sets, because such an operating point is not a settled held state. One supply alone may take power back: at cold, the CMLS held low returns 0.02 to 0.24 pW of gate current to VDDL at VDDL 0.5 to 0.6 V while it draws more from VDD (`signoff sim signoff/hop.toml chain --samples 0` over VDDL 0.5 to 1.2 V). Delays run from A at VDDL/2 to X at VDD/2 and are the worst over stages 2 to 8 and the edges after 30 ns. The swing is the worst high level of X minus its worst low level, over all stages, each taken 100 ps before an edge of A. The overshoot is the largest step of X beyond either rail. Energy is drawn per shifter and cycle from the shifters' own VDD and VDDL sources, over whole cycles. `leak_ratio` is the CMLS to CLS ratio of the worse state, because a stopped clock can rest in either.
 
-A figure that cannot be measured is left out with a note, so its row fails. Where a shifter stops switching, the stages after it stop too: its own swing shows the fault, the delays and energy of that chain are left out, and the other chain's figures stand. The supplies ramp up from 0 V in 1 ns, because the operating point of a chain at full supply did not always converge on cold silicon at 1.32 V. The chain runs for 52 ns with a 40 ps maximum step, which stays within 1.1 ps of a 20 ps step in delay and within 2 ps in skew at typ and cold. The ring holds its first node low while the open chain settles and closes through a switch at 30 ns, so that a single edge runs round it. Its frequency comes from the last two laps of the 250 ns run after the first, which must agree within 1 %, so a ring slower than about 13.6 MHz is left unmeasured.
+A figure that cannot be measured is left out with a note, so its row fails. Where a shifter stops switching, the stages after it stop too: its own swing shows the fault, the delays and energy of that chain are left out, and the other chain's figures stand. The supplies ramp up from 0 V in 1 ns, because the operating point of a chain at full supply did not always converge on cold silicon at 1.32 V. The chain runs for 52 ns with a 40 ps maximum step, which stays within 1.1 ps of a 20 ps step in delay and within 2 ps in skew at typ and cold with VDDL at 0.65 V. At VDDL 1.0 V and above the step is too coarse for the rising edge, whose delay there reads slow and whose skew reads small. The ring holds its first node low while the open chain settles and closes through a switch at 30 ns, so that a single edge runs round it. Its frequency comes from the last two laps of the 250 ns run after the first, which must agree within 1 %, so a ring slower than about 13.6 MHz is left unmeasured.
 
 You can run a bench at one point while you work:
 
@@ -284,7 +284,7 @@ The chain bench drives every hop_clkinvl_2 from a shifter's X, at VDD. A lane cl
 .venv/bin/python study/lane_drive.py --jobs 4
 ```
 
-With a lane driver, both shifters stick on cold silicon at VDDL 0.65 V, and the CMLS's fall is slower at every corner, so its skew there is far from the chain's. This case stands on the pending list, and `tests/test_lane_drive.py` holds it as a listed miss.
+With a lane driver, both shifters stick on cold silicon at VDDL 0.65 V, and the CMLS's fall is slower at every corner, so its skew there is far from the chain's. The kit's sg13g2_inv_2 fed at VDDL also leaves both shifters stuck at VDD 1.32 V, and leaves some mismatch samples stuck at VDD 1.08 V. This case stands on the pending list, and `tests/test_lane_drive.py` holds it as a listed miss.
 
 ### Leakage by device
 

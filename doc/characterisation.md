@@ -53,7 +53,7 @@ The maximum time step is 5 ps.
 
 ### Leakage with A at VDD
 
-hop_clkinvl_2 takes its input from VDDL or from VDD, and in the chain a shifter's X drives it at VDD. Its tables take A between 0 and VDDL, so driven from VDD it is faster than they say. Liberty gives one leakage figure for each logic state, and signoff drives A to VDDL, so the state `A` is taken with A at VDDL. The file `cells/hop_clkinvl_2/liberty.toml` sets `also_held_at = "VDD"`, so the characteriser also holds A at VDD and writes that figure as the cell attribute `hop_leakage_input_high_at_vdd`, which the Liberty defines in its header.
+hop_clkinvl_2 takes its input from VDDL or from VDD, and in the chain a shifter's X drives it at VDD. Its tables take A between 0 and VDDL, so driven from VDD its Y falls faster than they say, while its rise is no faster. Liberty gives one leakage figure for each logic state, and signoff drives A to VDDL, so the state `A` is taken with A at VDDL. The file `cells/hop_clkinvl_2/liberty.toml` sets `also_held_at = "VDD"`, so the characteriser also holds A at VDD and writes that figure as the cell attribute `hop_leakage_input_high_at_vdd`, which the Liberty defines in its header.
 
 ## Liberty
 
