@@ -340,6 +340,8 @@ signoff extract signoff/hop.toml hop_lscls_1 hop_lscmls_1 hop_clkinvl_2
 
 A resize is judged on the extracted chain, before and after. It is kept only if it is better on the rows it aims at and no worse on every other gated row at every corner, mismatch samples included, and the comparison is recorded with it.
 
+Four resizes against the mismatch rows on cold silicon at VDD 1.32 V were judged this way, and the results document *Rework attempts* records them. Each lets every sample switch and breaks the skew row on cold silicon at VDDL 0.65 V, so the committed cells keep their sizes.
+
 ## Abutment array
 
 hop_array shows that the row cells abut as they would in a block row. It is made of two rows that share a VSS rail, the lower one placed in MX and the upper one in R0, so that the two rows also share one VDDL NWell. The lower row holds the cells of `cells/hop_array/cells.txt` in the order listed, and the upper row holds them in reverse order, so every pair of neighbours meets in both orders. Each row starts and ends with hop_tap. Further taps are inserted wherever the next cell would put the following tap more than 36 um from the last one, counted between tap centres, which keeps every device within 18 um of a tie and inside the 20 um of the kit's latch-up rules (LU.a and LU.b). Both rows come out the same length, because the generator places the fewest taps that a row needs, and reversing the order of the cells does not change that number.
@@ -388,7 +390,7 @@ signoff run signoff/hop.toml --only faults
 | `study/` | shifter sizing search, search bench against the extracted chain, kit comparison bench, leakage split by device, rework comparison, CMLS misses list, datasheet writer |
 | `views/` | committed SPICE, LEF, Liberty and Verilog views, each marked as generated with its generator's name |
 | `signoff/` | `hop.toml`, the locked `hop.limits.toml`, and `pending` |
-| `results/` | study results with the commit that made them |
+| `results/` | study results with the commit that made them, and the sources of rejected rework attempts as patches |
 | `doc/` | row template document, characterisation document, design review table, shifter datasheet |
 | `benches/` | chain, leakage and ring decks that signoff runs |
 | `tests/` | unit tests, with `tests/cases/` for inputs written here, `tests/fixtures/` for files taken from elsewhere (recorded ngspice logs, and extracted chain figures written by `make search-fixture`) and `tests/faults/` for planted faults |
