@@ -101,7 +101,7 @@ A second reviewer read the requirements and the plan after the first cells were 
      - At VDDL 0.65 V on cold slow silicon at VDD 1.32 V, the input nmos keeps 0.10 V of overdrive against 0.75 V on the cross-coupled pmos, so it must be about 53 times as strong. That point was never simulated or gated. On the schematic the committed CLS does not switch there (X stays low), while the CMLS reaches full swing with 1304 ps on its worse edge, against a bound of 1200 ps.
      - high
      - Swing and mismatch rows for both shifters and a CMLS delay row at cold and VDD 1.32 V are in the locked specification. The sizing search reads its points from the specification, so it now gates cold at VDD 1.32 V with VDDL 0.65 and 1.2 V.
-     - ``results/sizing.md`` for the schematic, and the chain bench rows after extraction. ``cls_swing_cold_high_vdd`` and ``cmls_swing_cold_high_vdd`` pass (99.97 and 99.8 %). ``cls_mismatch_high_vdd`` (18 of 20 samples below 90 %), ``cmls_mismatch_high_vdd`` (6 of 20) and ``cmls_delay_cold_high_vdd`` (2168 ps) stand on the pending list for the shifter rework. After the rework (signoff run at 5039028), ``cmls_delay_cold_high_vdd`` is met at 925 ps, 1 of the CMLS's 20 samples and 2 of the CLS's stop there, and the worst switching samples take 2147 and 3049 ps (S10). Four drawn resizes that let every sample switch each break ``cmls_skew`` on cold silicon at VDDL 0.65 V (*Rework attempts*), so the two mismatch rows stay on the pending list.
+     - ``results/sizing.md`` for the schematic, and the chain bench rows after extraction. ``cls_swing_cold_high_vdd`` and ``cmls_swing_cold_high_vdd`` pass (99.97 and 99.8 %). ``cls_mismatch_high_vdd`` (18 of 20 samples below 90 %), ``cmls_mismatch_high_vdd`` (6 of 20) and ``cmls_delay_cold_high_vdd`` (2168 ps) stand on the pending list for the shifter rework. After the rework (signoff run at 5039028), ``cmls_delay_cold_high_vdd`` is met at 925 ps, 1 of the CMLS's 20 samples and 2 of the CLS's stop there, and the worst switching samples take 2147 and 3049 ps (S10). Six drawn resizes that let every sample switch each break ``cmls_skew`` on cold silicon at VDDL 0.65 V (*Rework attempts*), so the two mismatch rows stay on the pending list.
    * - R16
      - With CLK_H selected, EN from the lane has no fixed phase to the clock it gates. A shifted EN that reaches the gate's latch as CLK rises leaves the latch output moving while the AND gate opens, and some of the 16 latches can take a runt pulse.
      - high

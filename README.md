@@ -340,7 +340,7 @@ signoff extract signoff/hop.toml hop_lscls_1 hop_lscmls_1 hop_clkinvl_2
 
 A resize is judged on the extracted chain, before and after. It is kept only if it is better on the rows it aims at and no worse on every other gated row at every corner, mismatch samples included, and the comparison is recorded with it.
 
-Four resizes against the mismatch rows on cold silicon at VDD 1.32 V were judged this way, and the results document *Rework attempts* records them. Each lets every sample switch and breaks the skew row on cold silicon at VDDL 0.65 V, so the committed cells keep their sizes.
+Six resizes against the mismatch rows on cold silicon at VDD 1.32 V were judged this way, and the results document *Rework attempts* records them. Each lets every sample switch and breaks the skew row on cold silicon at VDDL 0.65 V, so the committed cells keep their sizes.
 
 ## Abutment array
 

@@ -21,7 +21,7 @@ With A low, the second attempt stays at 0.75 to 1.00 times the CLS at VDDL 0.65 
 
 ## The mismatch rows on cold silicon at VDD 1.32 V
 
-The rows `cls_mismatch_high_vdd` and `cmls_mismatch_high_vdd` hold each shifter's swing over 20 mismatch samples on cold silicon at VDD 1.32 V and VDDL 0.65 V. In the committed cells (2339877) sample 16 of the CMLS and samples 8 and 7 of the CLS stop. Once X is high, q's pull-down, mn2 in series with A's driver, loses to mp2 for good, and X stays high in every later cycle. Four changes that strengthen the pull-down against mp2 were drawn on branches of their own. Their schematics and sticks are kept as patches against 2339877 in `results/mismatch_attempts`, and `make` routes both shifters again after `git apply`. Each passes DRC, LVS and abutment, and each lets all 20 samples of both shifters switch. Each also breaks another gated row, so the committed cells stay.
+The rows `cls_mismatch_high_vdd` and `cmls_mismatch_high_vdd` hold each shifter's swing over 20 mismatch samples on cold silicon at VDD 1.32 V and VDDL 0.65 V. In the committed cells (2339877) sample 16 of the CMLS and samples 8 and 7 of the CLS stop. Once X is high, q's pull-down, mn2 in series with A's driver, loses to mp2 for good, and X stays high in every later cycle. Four changes that strengthen the pull-down against mp2 were drawn on branches of their own, and two more widen the shared output pmos on top of the second. Their schematics and sticks are kept as patches against 2339877 in `results/mismatch_attempts`, and `make` routes both shifters again after `git apply`. Each passes DRC, LVS and abutment, and each lets all 20 samples of both shifters switch. Each also breaks another gated row, so the committed cells stay.
 
 | Attempt | Branch, commit | Change | Sites, CLS and CMLS | Worst swing in mismatch, CLS and CMLS (%) | Slowest sample, CLS and CMLS (ps) | CMLS delay, typ, VDDL 0.65 V (ps) | CMLS skew at VDDL 0.65 and 0.70 V: typ, slow, cold (ps) | Row broken |
 |---|---|---|---|---|---|---|---|---|
@@ -30,8 +30,10 @@ The rows `cls_mismatch_high_vdd` and `cmls_mismatch_high_vdd` hold each shifter'
 | 2 | attempt-mismatch-mn2-double, 92f0fb5 | mn2 in two fingers in both, q between them | 11, 11 | 99.96, 99.88 | 1461, 863 | 326.6 | +98, +19; +40, -38; +331, +92 | cmls_skew |
 | 3 | attempt-mismatch-mn2-double-q-shared, 4999b8f | as 2, with A between the fingers | 11, 11 | 99.96, 99.97 | 1493, 868 | 327.0 | +87, +8; +21, -51; +280, +64 | cmls_skew |
 | 4 | attempt-mismatch-input-pair-double, cf47f37 | mn1 and mn2 in two fingers each, in both | 12, 11 | 99.95, 99.99 | 1247, 827 | 332.5 | +35, -35; -43, -115; +233, +7 | cmls_skew |
+| 5 | attempt-mismatch-mn2-double-mo-p-025, f7c3afe | as 2, with mo_p 0.25 um | 11, 11 | 99.96, 99.91 | 1539, 857 | 326.7 | +97, +14; +24, -55; +329, +87 | cmls_skew |
+| 6 | attempt-mismatch-mn2-double-mo-p-035, 25f2108 | as 2, with mo_p 0.35 um | 11, 11 | 99.90, 99.96 | 1511, 980 | 315.4 | +73, -4; -2, -78; +287, +62 | cmls_skew |
 
-The edges of the CMLS balance on cold silicon at VDDL 0.65 V only while q's fall waits on that fight. The rise there is set by A's slow rise from its VDDL driver and by mn1's 0.10 V of overdrive, and it stays between 869 and 903 ps in every attempt. A wider mn1 (attempt 4) loads A as much as it helps. Each change that lets the weakest sample win the fight speeds the fall there by 105 to 280 ps, while the skew row leaves 17 ps of room (+33 against 50 ps). A longer mp2 (attempt 1) also loads qb with its gate, which slows both edges on typical silicon.
+The edges of the CMLS balance on cold silicon at VDDL 0.65 V only while q's fall waits on that fight. The rise there is set by A's slow rise from its VDDL driver and by mn1's 0.10 V of overdrive, and it stays between 846 and 903 ps in every attempt. A wider mn1 (attempt 4) loads A as much as it helps. Each change that lets the weakest sample win the fight speeds the fall there by 105 to 280 ps, while the skew row leaves 17 ps of room (+33 against 50 ps). A longer mp2 (attempt 1) also loads qb with its gate, which slows both edges on typical silicon. A wider mo_p (attempts 5 and 6) lets X rise earlier in qb's fall, but takes the rise on cold silicon at VDDL 0.65 V only from 889 to 846 ps, because qb's fall itself is slow there. At VDDL 1.2 V on cold silicon it lowers the CMLS's overshoot from 10.2 to 8.9 and 9.6 % of VDD, read at the chain's 40 ps step, on which that figure depends, while the CLS stays at 12.6 and 11.5 %.
 
 Attempt 2 with its CLS alone, beside the committed CMLS, was not drawn as a pair. The chain bench runs each shifter's chain on its own supplies, so its ratios follow from the two runs. The CMLS's sample 16 still stops, and on cold silicon at VDDL 0.65 V the delay ratio goes from 0.698 to 0.791 against its bound of 0.8 and the energy ratio from 0.803 to 0.865.
 
@@ -39,6 +41,6 @@ Both cells are also held back by their driver. On the extracted cells of attempt
 
 ### How each figure was made
 
-- The chain figures: `signoff sim signoff/hop.toml chain --corner C --samples 0 --at vddl=0.65,0.7 -j 3` for C in typ, slow and cold, and `signoff sim signoff/hop.toml chain --corner cold --samples 20 --at vdd=1.32 --at vddl=0.65 -j 3`, in a worktree of each attempt. The runs were made before the commit, which added only the routes that the run's layout was drawn from and a comment line, and the netlists written again from the commit are the same, byte for byte. The committed cells were run the same way in a worktree at 2339877. The worst swing and the slowest switching sample are taken over the 20 samples' `post.log`, and the rest from the run without mismatch.
+- The chain figures: `signoff sim signoff/hop.toml chain --corner C --samples 0 --at vddl=0.65,0.7` for C in typ, slow and cold, and `signoff sim signoff/hop.toml chain --corner cold --samples 20 --at vdd=1.32 --at vddl=0.65`, each with `-j` between 2 and 4, in a worktree of each attempt, with VDDL 1.2 V added for attempts 5 and 6. The runs were made before the commit, which added only the routes that the run's layout was drawn from and a comment line, and the netlists written again from the commit are the same, byte for byte. The committed cells were run the same way in a worktree at 2339877, and their figures at VDDL 1.2 V are from `signoff run signoff/hop.toml --only spec` at 2339877. The worst swing and the slowest switching sample are taken over the 20 samples' `post.log`, and the rest from the run without mismatch.
 - The checks: `signoff run signoff/hop.toml --only drc,lvs,abutment` on each branch, with its own LEF.
 - The lane driver: `signoff extract signoff/hop.toml hop_lscls_1 hop_lscmls_1 hop_clkinvl_2` and `.venv/bin/python study/lane_drive.py --jobs 4` in the worktrees of attempts 1 and 2.
