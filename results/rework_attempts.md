@@ -26,12 +26,12 @@ The rows `cls_mismatch_high_vdd` and `cmls_mismatch_high_vdd` hold each shifter'
 | Attempt | Branch, commit | Change | Sites, CLS and CMLS | Worst swing in mismatch, CLS and CMLS (%) | Slowest sample, CLS and CMLS (ps) | CMLS delay, typ, VDDL 0.65 V (ps) | CMLS skew at VDDL 0.65 and 0.70 V: typ, slow, cold (ps) | Row broken |
 |---|---|---|---|---|---|---|---|---|
 | committed | main, 2339877 | none | 10, 10 | -15.1, -0.2 | 3049, 2147 | 348.6 | +43, -7; -14, -76; +33, -4 | |
-| 1 | attempt-mismatch-mp2-long, 8a9864f | mp2 0.15/1.7 um in both | 11, 11 | 99.5, 99.97 | 1901, 1145 | 365.4 | +44, -21; -24, -94; +170, +9 | cmls_delay_typ, cmls_skew |
-| 2 | attempt-mismatch-mn2-double, 92f0fb5 | mn2 in two fingers in both, q between them | 11, 11 | 99.96, 99.88 | 1461, 863 | 326.6 | +98, +19; +40, -38; +331, +92 | cmls_skew |
-| 3 | attempt-mismatch-mn2-double-q-shared, 4999b8f | as 2, with A between the fingers | 11, 11 | 99.96, 99.97 | 1493, 868 | 327.0 | +87, +8; +21, -51; +280, +64 | cmls_skew |
-| 4 | attempt-mismatch-input-pair-double, cf47f37 | mn1 and mn2 in two fingers each, in both | 12, 11 | 99.95, 99.99 | 1247, 827 | 332.5 | +35, -35; -43, -115; +233, +7 | cmls_skew |
-| 5 | attempt-mismatch-mn2-double-mo-p-025, f7c3afe | as 2, with mo_p 0.25 um | 11, 11 | 99.96, 99.91 | 1539, 857 | 326.7 | +97, +14; +24, -55; +329, +87 | cmls_skew |
-| 6 | attempt-mismatch-mn2-double-mo-p-035, 25f2108 | as 2, with mo_p 0.35 um | 11, 11 | 99.90, 99.96 | 1511, 980 | 315.4 | +73, -4; -2, -78; +287, +62 | cmls_skew |
+| 1 | attempt-mismatch-mp2-long, 17cea62 | mp2 0.15/1.7 um in both | 11, 11 | 99.5, 99.97 | 1901, 1145 | 365.4 | +44, -21; -24, -94; +170, +9 | cmls_delay_typ, cmls_skew |
+| 2 | attempt-mismatch-mn2-double, abe79a6 | mn2 in two fingers in both, q between them | 11, 11 | 99.96, 99.88 | 1461, 863 | 326.6 | +98, +19; +40, -38; +331, +92 | cmls_skew |
+| 3 | attempt-mismatch-mn2-double-q-shared, f294e59 | as 2, with A between the fingers | 11, 11 | 99.96, 99.97 | 1493, 868 | 327.0 | +87, +8; +21, -51; +280, +64 | cmls_skew |
+| 4 | attempt-mismatch-input-pair-double, add47ea | mn1 and mn2 in two fingers each, in both | 12, 11 | 99.95, 99.99 | 1247, 827 | 332.5 | +35, -35; -43, -115; +233, +7 | cmls_skew |
+| 5 | attempt-mismatch-mn2-double-mo-p-025, 0394756 | as 2, with mo_p 0.25 um | 11, 11 | 99.96, 99.91 | 1539, 857 | 326.7 | +97, +14; +24, -55; +329, +87 | cmls_skew |
+| 6 | attempt-mismatch-mn2-double-mo-p-035, fb29ee6 | as 2, with mo_p 0.35 um | 11, 11 | 99.90, 99.96 | 1511, 980 | 315.4 | +73, -4; -2, -78; +287, +62 | cmls_skew |
 
 The edges of the CMLS balance on cold silicon at VDDL 0.65 V only while q's fall waits on that fight. The rise there is set by A's slow rise from its VDDL driver and by mn1's 0.10 V of overdrive, and it stays between 846 and 903 ps in every attempt. A wider mn1 (attempt 4) loads A as much as it helps. Each change that lets the weakest sample win the fight speeds the fall there by 105 to 280 ps, while the skew row leaves 17 ps of room (+33 against 50 ps). A longer mp2 (attempt 1) also loads qb with its gate, which slows both edges on typical silicon. A wider mo_p (attempts 5 and 6) lets X rise earlier in qb's fall, but takes the rise on cold silicon at VDDL 0.65 V only from 889 to 846 ps, because qb's fall itself is slow there. At VDDL 1.2 V on cold silicon it lowers the CMLS's overshoot from 10.2 to 8.9 and 9.6 % of VDD, read at the chain's 40 ps step, on which that figure depends, while the CLS stays at 12.6 and 11.5 %.
 
